@@ -1,0 +1,44 @@
+* Sources, converter, loads and run shared by the converter benches. The including deck
+* first defines the input sources inp_source and inn_source and the stop time.
+
+* SUPPLY, REFERENCE, CLOCK AND RESET
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+vreference vref_source 0 {vref}
+rreference vref_source vref 10
+vclock clk_source 0 pulse(0 {vdd} -0.5n 1n 1n 155.25n 312.5n)
+rclock clk_source clk 50
+vreset rst_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
+rreset rst_source rst_n 50
+
+* INPUT IMPEDANCE
+rin_p inp_source inp 1k
+rin_n inn_source inn 1k
+
+* CONVERTER
+.model sar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
+.include $ROOT/cells/sar_adc.sp
+xadc vdd 0 vref inp inn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
+
+* OUTPUT LOADS
+* The data and valid pins drive the next block's inputs, one kit buffer each.
+xload9 d9 0 0 vdd vdd l9 sky130_fd_sc_hd__buf_2
+xload8 d8 0 0 vdd vdd l8 sky130_fd_sc_hd__buf_2
+xload7 d7 0 0 vdd vdd l7 sky130_fd_sc_hd__buf_2
+xload6 d6 0 0 vdd vdd l6 sky130_fd_sc_hd__buf_2
+xload5 d5 0 0 vdd vdd l5 sky130_fd_sc_hd__buf_2
+xload4 d4 0 0 vdd vdd l4 sky130_fd_sc_hd__buf_2
+xload3 d3 0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
+xload2 d2 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
+xload1 d1 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
+xload0 d0 0 0 vdd vdd l0 sky130_fd_sc_hd__buf_2
+xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
++ v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference)
+tran 1n $&stop_time 0 2n
+wrdata converter.txt v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
++ v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference)
+.endc

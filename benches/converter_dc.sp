@@ -1,0 +1,6 @@
+Whole converter on transistors, DC inputs
+
+.include $ROOT/benches/stimulus/converter_dc.inc
+.include $ROOT/benches/converter_bench.inc
+
+.end

@@ -1,0 +1,45 @@
+.subckt sar_bootstrap vdd vss sample in out
+
+* SAMPLING DEVICE
+xsample in gate out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 4.7 pF to 0.1 LSB in about 0.2 us at slow, adds under 1 fF to out in hold
+
+* BOOST CAPACITOR
+xboost top bottom sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, ten times the gate node, so the boost is about 0.9 vdd
+
+* HOLD PHASE CHARGING
+xcharge top gate vdd top sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ well on top, off in track because its gate follows top
+xbottom_reset bottom sample_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the bottom plate about as fast as the gate falls
+xbottom_load bottom vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, holds the floating boost pair near vss while the gate takes its charge
+
+* TRACK PHASE BOOST PATH
+xgate_on gate control top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* The bottom plate follows vin through about 80 kOhm, slower than the top plate settles, so the gate
+* never runs more than the boost above the top plate while that recovers from the last conversion.
+xbottom_in in gate bottom_feed vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xbottom_resistor bottom_feed bottom vss sky130_fd_pr__res_high_po w=0.35 l=86 $ tau about 20 ns with the bottom plate load
+
+* GATE CONTROL OF THE BOOST PATH
+* Control is pulled to the bottom plate rather than vss, so xgate_on never sees more than the boost across its gate.
+xkick control sample bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xfollow control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries control above vdd - VT, weak so that xrelease always wins in hold
+xrelease control sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ off from the first moment of track, so nothing fights xkick
+
+* GATE DISCHARGE
+* The gate empties into the bottom plate rather than vss, so it never falls more than the boost below top.
+* Its own gate is control, which sits on the bottom plate in track, so no pair sees vin + vdd.
+xdischarge gate control bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+
+* SAMPLE INVERTER
+xinverter_n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinverter_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* BOOSTED WELL
+xwell vss top sky130_fd_pr__model__parasitic__diode_pd2nw area=16 perim=16 $ one n-well of about 4 um by 4 um under xcharge and xgate_on
+
+* ESTIMATED WIRE LOADS (drop once the block is drawn)
+cwire_gate gate vss 2f
+cwire_top top vss 2f
+cwire_bottom bottom vss 4f $ with the boost capacitor's bottom plate to substrate
+cwire_control control vss 1f
+
+.ends sar_bootstrap

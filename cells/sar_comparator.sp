@@ -1,0 +1,71 @@
+.subckt sar_comparator vdd vss inp inn connect clk ibias outp outn
+
+* CONTROL INVERTERS
+xconnect_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xconnect_p connect_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xclk_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the latch tail and four reset switches
+xclk_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* INPUT SWITCHES
+* Gates are shorted while connect is low, so the pair's gate charge is balanced each time
+* it is joined to the top plates and each time it leaves them.
+xswitch_p gate_p connect inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 kOhm at 0.6 V, slow, settles the gates in a few ns
+xswitch_n gate_n connect inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xshort gate_p connect_b gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAIL MIRROR
+xreference ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; one unit at 1 uA
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=29 as=31.9 pd=206 ps=227 ; ten units, 10 uA, W/L of 100 for a VSDsat under 100 mV, long for a current flat over the common mode
+
+* PREAMPLIFIER
+* The pair's well is on vdd so that its body effect raises |VT| most at the low common mode.
+xpair_p diode_p gate_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=10 as=13.3 pd=71.3 ps=95 ; 145 um2 for 1.3 mV of offset sigma, W/L of 33 lifts the source at 0.25 V for headroom at fast
+xpair_n diode_n gate_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=10 as=13.3 pd=71.3 ps=95
+xload_p diode_p diode_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; VEBn near 0.25 V, as low as the pair margin at fast allows, 30 um2 for the load offset
+xload_n diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* STRONGARM LATCH
+* diode_p falls when inp rises, so the latch side driven by diode_p wins and sets outp.
+xlatch_tail latch_tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xlatch_in_p stack_p diode_p latch_tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 36 um2, its offset is divided only by the preamplifier gain of 1.4 to 1.8
+xlatch_in_n stack_n diode_n latch_tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xcross_pp set reset stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_pn reset set stack_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcross_np set reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_nn reset set vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclear_set set clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclear_reset reset clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclear_stack_p stack_p clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclear_stack_n stack_n clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* OUTPUT INVERTERS
+* Each latch output drives one inverter, so its load does not depend on the SR latch state.
+xset_n set_b set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xset_p set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xreset_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xreset_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+
+* SR LATCH
+* Two NAND gates. Both inverter outputs are high in reset, so the SR latch holds.
+xnand_p_a outp set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_b outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_c outp set_b nand_p_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_d nand_p_mid outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_a outn reset_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_b outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_c outn reset_b nand_n_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_n_d nand_n_mid outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ESTIMATED WIRE LOADS
+* Dropped once the block is drawn.
+cw_gate_p gate_p vss 5f
+cw_gate_n gate_n vss 5f
+cw_tail tail vss 5f
+cw_diode_p diode_p vss 5f
+cw_diode_n diode_n vss 5f
+cw_set set vss 2f
+cw_reset reset vss 2f
+cw_outp outp vss 3f
+cw_outn outn vss 3f
+
+.ends sar_comparator

@@ -1,0 +1,90 @@
+# Bias generator
+
+sar_bias is a self-biased constant-gm (beta multiplier) core in weak inversion, with a res_high_po resistor, a start-up that compares currents, and one NMOS output. The output sinks about 1 uA from the comparator's diode-connected pfet_01v8_lvt reference, which the comparator mirrors up to its 10 uA preamplifier tail. The block contains no feedback amplifier. It is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.5 to 1.95 V |
+| ibias | output | drain of xoutput, sinks about 1 uA from a PMOS diode on vdd |
+
+## Core
+
+xdiode_n and xwide_n share their gate, and xmirror_p and xdiode_p force equal currents into them. xwide_n has eight times the width, so the resistor under its source carries the difference of their gate-source voltages. In weak inversion that gives
+
+    I = n * Ut * ln(8) / R
+
+per branch. With R = 234 kOhm we measured 69.9 mV across the resistor at typical, which is n = 1.30 and I = 0.30 uA. xoutput is three units of xdiode_n, so the output is 3 * I. It comes out 7 % higher (0.963 uA) because xoutput sits at 1.22 V against 0.51 V on xdiode_n.
+
+We kept the pair in weak inversion because the current then goes as T/R. In strong inversion it would go as T^1.5/R^2, and the resistor corner would count twice. The resistor is 0.35 um wide, since the kit widens narrow poly at ss, which partly offsets the high sheet resistance paired with it in the slow corner. Between slow and fast the resistor moves from 256 to 210 kOhm and the PTAT drop from 62.2 to 80.5 mV, so the output spans 0.749 to 1.248 uA, -25 % to +25 % of 1 uA.
+
+| Device | W/L (um) | Reason |
+|---|---|---|
+| xdiode_n | nfet_01v8 10/4 | unit, W/L of 2.5 keeps 0.3 uA in weak inversion |
+| xwide_n | nfet_01v8 80/4, 8 fingers | eight units, 70 mV across the resistor |
+| xmirror_p, xdiode_p | pfet_01v8 8/8 | 64 um2 each cuts the output's mismatch sigma from 5 to 3 %, W/L of 1 keeps pmos_gate at 0.36 V at slow |
+| xresistor_1 to 4 | res_high_po 0.35/58 | 234 kOhm in four segments |
+| xoutput | nfet_01v8 30/4, 3 fingers | three units, 1 uA |
+| xpull_1 to 5 | pfet_01v8_hvt 0.42/20 in series | weak pull-up on start, gated by nmos_gate |
+| xsense | nfet_01v8 5/4 | half a unit, outweighs the pull-up once the core runs |
+| xkick | nfet_01v8 0.42/0.5 | pulls pmos_gate to vss, small gate for a fast start |
+
+## Start-up
+
+While the core is dead, nmos_gate sits between 0 and 0.17 V. The hvt stack then passes a few nA into start, xsense passes nothing, start rises, and xkick pulls pmos_gate down. xmirror_p then drives several microamps into nmos_gate and the core regenerates. Once the core runs, xsense can sink 0.19 uA at fast against 41 nA from the stack, so start sits below 10 mV and xkick is off.
+
+The start-up compares currents instead of sensing a threshold on the core's nodes. After a slow supply ramp a dead core rests in a leakage state well away from the rails. With an earlier threshold start-up it sat at 0.73 V on pmos_gate and 0.12 V on nmos_gate at slow, and no threshold separated that state from a running core at fast. The stack stays on a little once the core runs, so it is the only static cost of the start-up.
+
+| Operating point (schematic) | slow | tt | fast |
+|---|---|---|---|
+| Resistor drop, mV | 62.2 | 69.9 | 80.5 |
+| nmos_gate, V | 0.543 | 0.514 | 0.476 |
+| pmos_gate, V | 0.357 | 0.696 | 0.904 |
+| Start-up branch current, nA | 0.08 | 11.5 | 41.4 |
+
+These points come from a DC operating point deck with a 0 V source in series with the stack, run by hand in a scratch folder. That deck is not part of the project.
+
+## Testbench
+
+bias_startup holds two copies of the block in one 20 us transient. Each is supplied through 1 Ohm and loaded by a diode-connected pfet_01v8_lvt 4/2 from vdd, and its output current is read through a 0 V source in series with that diode.
+
+- The ramped copy sees its supply rise from 0 to vdd between 0.5 and 2.5 us.
+- The other copy has its supply settled from the start and begins in the zero-current state, set by .ic with nmos_gate and start at vss and pmos_gate and ibias at vdd. This covers a dead start-up that a ramp would hide by kicking the core through displacement current.
+
+For each copy the start time is the last sample below 90 % of the final output current, taken from the moment the supply last stood below 90 %. A copy that ends under 0.5 uA has not started, and its start time is the whole run. start_us is the worse of the two copies and is held to 10 us. The bench also prints ibias_ua and supply_ua (block supply pin plus output branch) at the end of the ramped copy, and output_margin_mv, the drain-source voltage of xoutput less its saturation voltage.
+
+The bench integrates with Gear, because trapezoidal integration left the branch currents ringing from step to step long after the voltages had settled.
+
+## Results
+
+All from `signoff sim signoff/sar_adc.toml bias_startup --corner tt,slow,fast` on the schematic.
+
+| Corner | start_us | ramp_start_us | zero_start_us | ibias_ua | supply_ua | output_margin_mv |
+|---|---|---|---|---|---|---|
+| tt | 1.235 | 1.235 | 0.19 | 0.963 | 1.573 | 1172 |
+| slow | 4.125 | 4.125 | 0.555 | 0.749 | 1.234 | 775 |
+| fast | 0.765 | 0.765 | 0.13 | 1.248 | 2.055 | 1433 |
+
+The output stays within 25 % of 1 uA, and the whole block, output branch included, draws at most 2.06 uA.
+
+### Crossings (schematic)
+
+Run once outside CI with a private configuration that adds these corners to the locked ones.
+
+| Corner | start_us | ibias_ua | supply_ua |
+|---|---|---|---|
+| ff, 1.5 V, 70 C, res low | 2.045 | 1.151 | 1.889 |
+| ff, 1.5 V, 0 C, res low | 2.565 | 0.944 | 1.553 |
+| ss, 1.5 V, 0 C, res low | 4.13 | 1.006 | 1.661 |
+| ss, 1.95 V, 70 C, res high | 1.025 | 1.000 | 1.638 |
+| ff, 1.95 V, 70 C, res high | 0.765 | 0.939 | 1.552 |
+
+### Other checks (schematic)
+
+- Mismatch, 20 seeds at each corner: the sigma of ibias_ua is 0.031, 0.027 and 0.035 uA at tt, slow and fast, and start_us moves by less than 0.1 us.
+- Below the supply range at slow, start_us is 5.3, 7.0 and 9.8 us at 1.45, 1.4 and 1.35 V.
+- With a 100 us supply ramp in a scratch copy of the bench, the core starts during the ramp at tt and fast, and 3.8 us after the supply reaches 90 % at slow.
+- With the comparator's present reference device (pfet_01v8_lvt 2/2) as the load, ibias_ua is 0.958, 0.745 and 1.242 at tt, slow and fast, and output_margin_mv is at least 724.
+
+## Dead start-up
+
+To show that the bench catches a dead start-up, we ran it on a scratch copy of the cell with xpull_1 to 5, xsense and xkick removed (and the .ic on start dropped). Both copies stayed near 0.1 nA at tt, slow and fast, every start time printed 20 us, and the row was missed at all three corners. With the ramp shortened to 20 ns the ramped copy did not start either, so in this core a fast ramp does not hide a dead start-up, and the zero-state copy catches it in any case.

@@ -1,0 +1,7 @@
+# Comparator: offset that remembered the last decision
+
+The first cut drove the NOR SR latch straight from the StrongARM outputs. In the comparator_offset bench at tt without mismatch, the bisection settled at -4.36 mV at 0.25 V and +4.30 mV at 0.6 V common mode, and in a 30-seed tt run the offset change with common mode reached 2.2 mV. A waveform at 0.25 V with the inputs 4 mV apart showed the latch deciding against the preamplifier.
+
+The StrongARM outputs saw different gate loads depending on which SR output was high, because each NOR input transistor sat with its drain at a different rail. The latch offset therefore followed the previous decision (the state the operating point happened to find).
+
+Each StrongARM output now drives its own inverter, and a NAND SR latch is driven from the inverters. Both inverters are in the same state during reset, so the latch sees equal loads whatever the stored decision. The nominal offset then fell below 0.05 mV at tt and fast.
