@@ -52,6 +52,7 @@ let kt = 0
 let comparator = vector(2)
 let gate_capacitance = vector(2)
 let array_capacitance = vector(2)
+let pole = vector(2)
 let gain = 0
 let gate_c = 0
 let array_c = 0
@@ -74,6 +75,12 @@ foreach cm 0.25 0.6
   alter vn_source dc = $cm
   ac lin 1 1k 1k
   let gain = abs((v(xdut.diode_n) - v(xdut.diode_p)) / (v(xdut.gate_p) - v(xdut.gate_n)))
+  ac dec 20 1k 1g
+  let response = db(v(xdut.diode_n) - v(xdut.diode_p))
+  let corner_level = response[0] - 3
+  meas ac preamp_pole_hz when response=$&corner_level fall=1
+  let pole[index] = preamp_pole_hz
+  destroy all
   ac lin 1 1meg 1meg
   let gate_c = imag(i(vsense_comparator_p) / v(top_p)) / (2 * pi * 1e6)
   let array_c = imag(i(vsense_dac_p) / v(top_p)) / (2 * pi * 1e6)
@@ -88,23 +95,27 @@ end
 * REFERRED TO THE CONVERTER INPUT
 * The gates join the top plates after sampling, so the sampled signal is divided by
 * (Ca+Cp+Cg)/(Ca+Cp). Cp is left out, which overstates the dilution.
+let dilutions = (array_capacitance + gate_capacitance) / array_capacitance
+let totals = sqrt((comparator * dilutions)^2 + 2 * kt / array_capacitance)
 let worst = 0
-if comparator[1] > comparator[0]
+if totals[1] > totals[0]
   let worst = 1
 end
 let ca = array_capacitance[worst]
 let cg = gate_capacitance[worst]
-let dilution = (ca + cg) / ca
+let dilution = dilutions[worst]
 let comparator_mv = 1000 * comparator[worst]
 let sampling_mv = 1000 * sqrt(2 * kt / ca)
-let total_mv = sqrt((comparator_mv * dilution)^2 + sampling_mv^2)
+let total_mv = 1000 * totals[worst]
 let gate_ff = 1e15 * cg
 let array_pf = 1e12 * ca
+let preamp_pole_mhz = 1e-6 * vecmin(pole)
 echo "comparator_mv = $&comparator_mv"
 echo "sampling_mv = $&sampling_mv"
 echo "total_mv = $&total_mv"
 echo "dilution = $&dilution"
 echo "gate_ff = $&gate_ff"
 echo "array_pf = $&array_pf"
+echo "preamp_pole_mhz = $&preamp_pole_mhz"
 .endc
 .end

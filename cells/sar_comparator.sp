@@ -1,53 +1,58 @@
 .subckt sar_comparator vdd vss inp inn connect clk ibias outp outn
 
 * CONTROL INVERTERS
-xconnect_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xconnect_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; minimum inverter, it drives only the short switch
 xconnect_p connect_b connect vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
-xclk_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the latch tail and four reset switches
-xclk_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xclk_n clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the latch tail, four clear switches and the cancelling devices
+xclk_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the NMOS width for equal edges
 
 * INPUT SWITCHES
 * Gates are shorted while connect is low, so the pair's gate charge is balanced each time
 * it is joined to the top plates and each time it leaves them.
-xswitch_p gate_p connect inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 4 kOhm at 0.6 V, slow, settles the gates in a few ns
+xswitch_p gate_p connect inp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6.4 kOhm at 0.6 V and slow, about 2 ns with the pair gates, and little junction on the top plate
 xswitch_n gate_n connect inn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xshort gate_p connect_b gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshort gate_p connect_b gate_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; only equalises the gates, so half the input switch
 
 * TAIL MIRROR
-xreference ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; one unit at 1 uA
-xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=29 as=31.9 pd=206 ps=227 ; ten units, 10 uA, W/L of 100 for a VSDsat under 100 mV, long for a current flat over the common mode
+xreference ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; one tenth of the tail, taking the 1 uA from the bias block
+xtail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=20 ad=29 as=31.9 pd=206 ps=227 ; ten units, 10 uA, W/L of 100 for a VSDsat of 65 to 100 mV, long for a current flat over the common mode
 
 * PREAMPLIFIER
 * The pair's well is on vdd so that its body effect raises |VT| most at the low common mode.
 xpair_p diode_p gate_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=10 as=13.3 pd=71.3 ps=95 ; 145 um2 for 1.3 mV of offset sigma, W/L of 33 lifts the source at 0.25 V for headroom at fast
 xpair_n diode_n gate_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=10 as=13.3 pd=71.3 ps=95
-xload_p diode_p diode_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; VEBn near 0.25 V, as low as the pair margin at fast allows, 30 um2 for the load offset
+xload_p diode_p diode_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; VEBn near 0.25 V, as far as the pair margin at fast allows, and 30 um2 for under 1 mV of load offset
 xload_n diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * STRONGARM LATCH
 * diode_p falls when inp rises, so the latch side driven by diode_p wins and sets outp.
-xlatch_tail latch_tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xlatch_tail latch_tail clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; short and wide so that the latch tail is at vdd within the first nanosecond
 xlatch_in_p stack_p diode_p latch_tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 ; 36 um2, its offset is divided only by the preamplifier gain of 1.4 to 1.8
 xlatch_in_n stack_n diode_n latch_tail vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xcross_pp set reset stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The latch tail jumps by about 1 V when clk rises and kicked both preamplifier outputs up by
+* 270 mV at fast, which took the pair out of saturation at 0.25 V common mode. These devices
+* take back a like charge as clk_b falls, so the outputs dip first and stay below their rest level.
+xcancel_p clk_b diode_p clk_b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 ; two thirds of the latch input area, as the input channel forms only in saturation
+xcancel_n clk_b diode_n clk_b vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xcross_pp set reset stack_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1 um long for matching, the cross-coupled pair sees the latch input gain
 xcross_pn reset set stack_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_np set reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcross_np set reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 um long for matching
 xcross_nn reset set vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xclear_set set clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xclear_set set clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; clears the node within the 156 ns reset half, minimum size for little load
 xclear_reset reset clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xclear_stack_p stack_p clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xclear_stack_n stack_n clk_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * OUTPUT INVERTERS
 * Each latch output drives one inverter, so its load does not depend on the SR latch state.
-xset_n set_b set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xset_p set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xset_n set_b set vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; minimum inverter, equal load on both latch outputs
+xset_p set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; twice the NMOS width for equal edges
 xreset_n reset_b reset vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xreset_p reset_b reset vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * SR LATCH
 * Two NAND gates. Both inverter outputs are high in reset, so the SR latch holds.
-xnand_p_a outp set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnand_p_a outp set_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small SR latch, it drives one buffer or bridge input
 xnand_p_b outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_p_c outp set_b nand_p_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_p_d nand_p_mid outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
