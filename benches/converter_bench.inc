@@ -34,6 +34,10 @@ xload1 d1 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
 xload0 d0 0 0 vdd vdd l0 sky130_fd_sc_hd__buf_2
 xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
 
+* At the default reltol of 1e-3 the codes at +-0.5 V came out one LSB away from those at
+* 1e-4, because the comparator sees a fraction of a millivolt near a transition.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
