@@ -9,7 +9,7 @@ rramp ramp_source vdd_ramp 1
 vblock_ramp vdd_ramp block_ramp 0
 xramp block_ramp 0 ibias_ramp sar_bias
 vload_ramp vdd_ramp load_ramp 0
-xload_ramp ibias_ramp ibias_ramp load_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; comparator reference diode
+xload_ramp ibias_ramp ibias_ramp load_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; comparator reference diode
 
 * SETTLED SUPPLY, ZERO-CURRENT STATE
 * The core starts with its PMOS gates at vdd and its NMOS gates at vss, with no ramp to kick it.
@@ -18,7 +18,7 @@ rsettled settled_source vdd_settled 1
 vblock_zero vdd_settled block_zero 0
 xzero block_zero 0 ibias_zero sar_bias
 vload_zero vdd_settled load_zero 0
-xload_zero ibias_zero ibias_zero load_zero vdd_settled sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_zero ibias_zero ibias_zero load_zero vdd_settled sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 .ic v(xzero.nmos_gate)=0 v(xzero.pmos_gate)={vdd} v(xzero.start)=0 v(ibias_zero)={vdd}
 
 .control

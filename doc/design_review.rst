@@ -33,9 +33,10 @@ First review
      - high
      - The gates are shorted together and cut off while sample is high, and connect rises
        only after the sampling switches open.
-     - converter_dc at tt with vd = 0, ±10 LSB, ±0.05, ±0.1, ±0.2 ... ±0.65 V: code error
-       0.81 LSB after endpoint gain and offset removal, no bump at ±0.05 or ±0.1 V (codes in
-       build/signoff/.../converter_dc/tt/codes.csv). model_difference_lsb comes with the model.
+     - converter_dc at tt with vd = 0, ±10 LSB, ±0.05, ±0.1, ±0.2 ... ±0.65 V in the CI run:
+       code error 0.50 LSB after endpoint gain and offset removal. The codes at ±0.05 and
+       ±0.1 V are 548, 475, 585 and 438, each the floor of what the measured 0.44 % gain
+       predicts, so no gate-charge bump shows. model_difference_lsb comes with the model.
    * - With the pair's n-well on its source, the pair leaves saturation at 0.25 V common
        mode at the fast corner.
      - high

@@ -74,7 +74,7 @@ def main(argv=None):
         for result in results:
             table.write(f"{result.sample_time:.9g},{result.input_v:.6f},{result.code}\n")
     for name, value in values.items():
-        print(f"{name} = {value:.4g}")
+        print(f"{name} = {round(value, 6):.4g}")
     return 0
 
 

@@ -45,7 +45,7 @@ These points come from a DC operating point deck with a 0 V source in series wit
 
 ## Testbench
 
-bias_startup holds two copies of the block in one 20 us transient. Each is supplied through 1 Ohm and loaded by a diode-connected pfet_01v8_lvt 4/2 from vdd, and its output current is read through a 0 V source in series with that diode.
+bias_startup holds two copies of the block in one 20 us transient. Each is supplied through 1 Ohm and loaded by a diode-connected pfet_01v8_lvt 20/2 (two fingers) from vdd, the size of the comparator's reference device, and its output current is read through a 0 V source in series with that diode.
 
 - The ramped copy sees its supply rise from 0 to vdd between 0.5 and 2.5 us.
 - The other copy has its supply settled from the start and begins in the zero-current state, set by .ic with nmos_gate and start at vss and pmos_gate and ibias at vdd. This covers a dead start-up that a ramp would hide by kicking the core through displacement current.
@@ -60,11 +60,11 @@ All from `signoff sim signoff/sar_adc.toml bias_startup --corner tt,slow,fast` o
 
 | Corner | start_us | ramp_start_us | zero_start_us | ibias_ua | supply_ua | output_margin_mv |
 |---|---|---|---|---|---|---|
-| tt | 1.235 | 1.235 | 0.19 | 0.963 | 1.573 | 1172 |
-| slow | 4.125 | 4.125 | 0.555 | 0.749 | 1.234 | 775 |
-| fast | 0.765 | 0.765 | 0.13 | 1.248 | 2.055 | 1433 |
+| tt | 1.24 | 1.24 | 0.195 | 0.971 | 1.581 | 1268 |
+| slow | 4.135 | 4.135 | 0.565 | 0.755 | 1.240 | 853 |
+| fast | 0.765 | 0.765 | 0.135 | 1.259 | 2.066 | 1553 |
 
-The output stays within 25 % of 1 uA, and the whole block, output branch included, draws at most 2.06 uA.
+The output stays within 26 % of 1 uA, and the whole block, output branch included, draws at most 2.07 uA. The crossings and other checks below were run with a pfet_01v8_lvt 4/2 load, before the load took the comparator's reference size.
 
 ### Crossings (schematic)
 
@@ -83,7 +83,6 @@ Run once outside CI with a private configuration that adds these corners to the 
 - Mismatch, 20 seeds at each corner: the sigma of ibias_ua is 0.031, 0.027 and 0.035 uA at tt, slow and fast, and start_us moves by less than 0.1 us.
 - Below the supply range at slow, start_us is 5.3, 7.0 and 9.8 us at 1.45, 1.4 and 1.35 V.
 - With a 100 us supply ramp in a scratch copy of the bench, the core starts during the ramp at tt and fast, and 3.8 us after the supply reaches 90 % at slow.
-- With the comparator's present reference device (pfet_01v8_lvt 2/2) as the load, ibias_ua is 0.958, 0.745 and 1.242 at tt, slow and fast, and output_margin_mv is at least 724.
 
 ## Dead start-up
 
