@@ -104,6 +104,6 @@ Second review
      - high
      - bias_startup also starts a second copy from the zero-current state at full supply and
        prints the worse time.
-     - bias_startup: 1.24, 4.13 and 0.77 us at tt, slow and fast. With the start-up branch
+     - bias_startup: 1.24, 4.14 and 0.77 us at tt, slow and fast. With the start-up branch
        removed the zero-current copy never starts, and the planted fault
        tests/faults/bias_kick_on_wrong_gate.patch fails the row at every corner.

@@ -44,7 +44,7 @@ comparator_headroom --corner tt,slow,fast`, run by hand, because the row names s
 | Decision time at 1.2 mV (ns) | comparator_speed | | 4.49 | | 30 |
 | Tail / pair margin beyond saturation (mV) | comparator_headroom | 486 / 245 | 159 / 309 | 706 / 126 | 100 at slow |
 | Input-referred noise, .noise estimate (mV rms) | noise | 0.184 | 0.197 | 0.191 | 0.48 |
-| Bias start-up, worse of ramp and zero-current start (us) | bias_startup | 1.24 | 4.13 | 0.77 | 10 |
+| Bias start-up, worse of ramp and zero-current start (us) | bias_startup | 1.24 | 4.14 | 0.77 | 10 |
 
 The vdd current excludes the SAR logic core, which runs in d_cosim and draws nothing in
 ngspice. Its budget is about 8 uA, and the flow's power report that will replace that estimate
@@ -53,7 +53,7 @@ and the first valid strobe comes at 10.63 us, in the second conversion after res
 
 Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow,
 the comparator layout and the datasheet), are listed in signoff/pending. The last `.ci/run` on a
-clean clone took 26.5 minutes on 8 cores and ended SIGNOFF OPEN.
+clean clone took 24.5 minutes on 8 cores and ended SIGNOFF OPEN.
 
 ## Set-up
 
