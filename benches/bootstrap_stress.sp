@@ -50,20 +50,16 @@ xswitch2 vdd2 0 sample2 in2 out2 sar_bootstrap
 xswitch3 vdd3 0 sample3 in3 out3 sar_bootstrap
 
 * TOP-PLATE LOADS
-* One 4.7 pF MIM stands in for the array with its bottoms on vref. The shorted devices give the junctions
-* and overlaps of the comparator's input switches without a leakage path, since those switches are on in hold.
+* One 4.7 pF MIM stands in for the array with its bottoms on vref. The shorted nfet_01v8 2/0.15 gives the junction
+* and overlaps of the comparator's input switch without a leakage path, since those switches are on in hold.
 xarray0 out0 vref sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 xarray1 out1 vref sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 xarray2 out2 vref sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 xarray3 out3 vref sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
-xcomparator_n0 out0 0 out0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_p0 out0 logic out0 logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_n1 out1 0 out1 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_p1 out1 logic out1 logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_n2 out2 0 out2 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_p2 out2 logic out2 logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_n3 out3 0 out3 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcomparator_p3 out3 logic out3 logic sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcomparator_n0 out0 0 out0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcomparator_n1 out1 0 out1 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcomparator_n2 out2 0 out2 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcomparator_n3 out3 0 out3 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUT CAPACITANCE IN HOLD
 * A fifth switch stays in hold while its out is ramped from 0.25 to 0.95 V in 1 us, and the ramp current gives

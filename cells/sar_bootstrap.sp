@@ -12,26 +12,26 @@ xbottom_reset bottom sample_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29
 xbottom_load bottom vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 200 fF, holds the floating boost pair near vss while the gate takes its charge
 
 * TRACK PHASE BOOST PATH
-xgate_on gate control top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xgate_on gate control top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ charges the gate node from the boost capacitor in a few ns
 * The bottom plate follows vin through about 80 kOhm, slower than the top plate settles, so the gate
 * never runs more than the boost above the top plate while that recovers from the last conversion.
-xbottom_in in gate bottom_feed vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xbottom_in in gate bottom_feed vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ only feeds the resistor, so near minimum
 xbottom_resistor bottom_feed bottom vss sky130_fd_pr__res_high_po w=0.35 l=86 $ tau about 20 ns with the bottom plate load
 
 * GATE CONTROL OF THE BOOST PATH
 * Control is pulled to the bottom plate rather than vss, so xgate_on never sees more than the boost across its gate.
-xkick control sample bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xkick control sample bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ pulls control down at the start of track against no opposing device
 xfollow control gate bottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries control above vdd - VT, weak so that xrelease always wins in hold
 xrelease control sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ off from the first moment of track, so nothing fights xkick
 
 * GATE DISCHARGE
 * The gate empties into the bottom plate rather than vss, so it never falls more than the boost below top.
 * Its own gate is control, which sits on the bottom plate in track, so no pair sees vin + vdd.
-xdischarge gate control bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xdischarge gate control bottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ empties about 20 fF of gate node within a few ns
 
 * SAMPLE INVERTER
-xinverter_n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinverter_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinverter_n sample_n sample vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ local sample_n, light load
+xinverter_p sample_n sample vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS width for equal edges
 
 * BOOSTED WELL
 xwell vss top sky130_fd_pr__model__parasitic__diode_pd2nw area=16 perim=16 $ one n-well of about 4 um by 4 um under xcharge and xgate_on

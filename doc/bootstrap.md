@@ -50,7 +50,7 @@ The estimated wire loads (2 fF on gate and top, 4 fF on bottom, 1 fF on control)
 
 ## Testbench
 
-bootstrap_stress runs at the corner's own supply through four conversions of 5 us with 0.94 us of track. sample comes from a kit buffer fed through 50 Ohm with 1 ns edges, every input comes through 1 kOhm, and every out carries a 4.7 pF cap_mim_m3_1 to a decoupled vref plus shorted nfet_01v8 and pfet_01v8 devices that stand in for the junctions of the comparator's input switches.
+bootstrap_stress runs at the corner's own supply through four conversions of 5 us with 0.94 us of track. sample comes from a kit buffer fed through 50 Ohm with 1 ns edges, every input comes through 1 kOhm, and every out carries a 4.7 pF cap_mim_m3_1 to a decoupled vref plus a shorted nfet_01v8 2/0.15 that stands in for the junction of the comparator's input switch. The slow and fast columns of droop_mv and droop_in_range_mv come from a rerun with that load; the other figures were taken with an earlier load of a shorted nfet_01v8 and pfet_01v8, 1/0.15 each, and the rerun at fast and slow left settle_error_mv, steady_pair_max_v and out_capacitance_ff unchanged to the printed digits.
 
 - Instances at 0, 0.95 V and vdd sit at the opposite rail (vdd, vdd and 0) for two tracks, move to their target 20 ns into the second hold and go back 20 ns into the third hold. The fourth instance does the same from 0.25 to 0.95 V, inside the input range.
 - All supplies and sample come up together at time zero, so the first track runs with empty boost capacitors.
@@ -66,8 +66,8 @@ All from `signoff sim signoff/sar_adc.toml bootstrap_stress --corner tt,slow,fas
 |---|---|---|---|---|---|
 | settle_error_mv | 0.00008 | 0.00003 | 0.0055 | 0.00003 | 0.0032 |
 | recovery_error_mv | 0.00008 | 0.00003 | 0.0054 | 0.00003 | 0.0032 |
-| droop_mv | 0.0047 | 0.0029 | 0.029 | 0.0027 | 0.016 |
-| droop_in_range_mv | 0.0008 | 0.0011 | 0.0008 | 0.0013 | 0.0016 |
+| droop_mv | 0.0047 | 0.0029 | 0.023 | 0.0027 | 0.016 |
+| droop_in_range_mv | 0.0008 | 0.0018 | 0.0028 | 0.0013 | 0.0016 |
 | pedestal_mv | 0.43 | 0.30 | 0.60 | 0.26 | 0.35 |
 | vdd_current_ua | 0.0077 | 0.0081 | 0.013 | 0.0084 | 0.0094 |
 | out_capacitance_ff | 0.77 | 0.83 | 0.70 | 0.83 | 0.70 |
