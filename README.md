@@ -53,7 +53,7 @@ and the first valid strobe comes at 10.63 us, in the second conversion after res
 
 Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow,
 the comparator layout and the datasheet), are listed in signoff/pending. The last `.ci/run` on a
-clean clone took 24.5 minutes on 8 cores and ended SIGNOFF OPEN.
+clean clone took 22.3 minutes on 8 cores and ended SIGNOFF OPEN.
 
 ## Set-up
 
