@@ -1,4 +1,5 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -6,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 VVP := build/rtl/sar_logic.vvp
 
-.PHONY: all rtl generated converter test pytest signoff clean
+.PHONY: all rtl layout generated converter test pytest signoff offset-sensitivity crossings clean
 
 all: converter
 
@@ -15,6 +16,11 @@ rtl: $(VVP)
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# comparator and bias layouts, drawn by script into build/gds
+layout:
+	$(KLAYOUT_PYTHON) layout/sar_comparator.py
+	$(KLAYOUT_PYTHON) layout/sar_bias.py
 
 generated:
 	$(PYTHON) cells/gen_cdac.py
@@ -27,10 +33,23 @@ converter: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config || exit 1; done
 
 test: rtl pytest signoff
+
+# outside CI: trip shift of each matched device of the comparator at slow
+offset-sensitivity:
+	$(SIGNOFF) sim benches/design_runs.toml offset_sensitivity --corner slow --out build/design/offset_sensitivity
+
+# outside CI: each block's shortest bench at the crossings of the supply, temperature and
+# process ranges (slow and cold is the slow corner of every CI run)
+CROSSINGS := fast_low_supply,slow_high_supply,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := bias_startup comparator_speed comparator_headroom comparator_hysteresis noise \
+	bootstrap_stress top_plate converter_dc
+crossings: rtl
+	$(SIGNOFF) sim benches/design_runs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
+		--out build/design/crossings
 
 clean:
 	rm -rf build

@@ -11,6 +11,13 @@ xramp block_ramp 0 ibias_ramp sar_bias
 vload_ramp vdd_ramp load_ramp 0
 xload_ramp ibias_ramp ibias_ramp load_ramp vdd_ramp sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; comparator reference diode
 
+* OUTPUT REPLICA
+* Device parameters are renumbered in the extracted netlist, so the output's saturation voltage
+* comes from a copy of xoutput biased at the block's own gate and drain voltages.
+eoutput_gate output_gate 0 xramp.nmos_gate 0 1
+eoutput_drain output_drain 0 ibias_ramp 0 1
+xreplica_output output_drain output_gate 0 0 sky130_fd_pr__nfet_01v8 w=30 l=4 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
 * SETTLED SUPPLY, ZERO-CURRENT STATE
 * The core starts with its PMOS gates at vdd and its NMOS gates at vss, with no ramp to kick it.
 vsettled settled_source 0 {vdd}
@@ -22,7 +29,7 @@ xload_zero ibias_zero ibias_zero load_zero vdd_settled sky130_fd_pr__pfet_01v8_l
 .ic v(xzero.nmos_gate)=0 v(xzero.pmos_gate)={vdd} v(xzero.start)=0 v(ibias_zero)={vdd}
 
 .control
-save i(vload_ramp) i(vload_zero) i(vblock_ramp) v(vdd_ramp) v(settled_source) v(ibias_ramp) @m.xramp.xoutput.msky130_fd_pr__nfet_01v8[vdsat]
+save i(vload_ramp) i(vload_zero) i(vblock_ramp) v(vdd_ramp) v(settled_source) v(ibias_ramp) @m.xreplica_output.msky130_fd_pr__nfet_01v8[vdsat]
 tran 5n 20u 0 10n
 linearize
 
@@ -50,7 +57,7 @@ let start_us = (ramp_start_us + zero_start_us + abs(ramp_start_us - zero_start_u
 * OPERATING POINT
 let ibias_ua = 1e6*final_ramp
 let supply_ua = 1e6*(i(vblock_ramp)[last] + final_ramp)
-let vdsat = @m.xramp.xoutput.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat = @m.xreplica_output.msky130_fd_pr__nfet_01v8[vdsat]
 let output_margin_mv = 1e3*(v(ibias_ramp)[last] - vdsat[last])
 
 print start_us ramp_start_us zero_start_us

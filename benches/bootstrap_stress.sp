@@ -73,12 +73,12 @@ vprobe_ramp out_probe 0 pwl(0 0.25 2000n 0.25 3000n 0.95)
 xswitch_probe logic 0 sample_idle in_probe out_probe sar_bootstrap
 
 .control
-save in0 in1 in2 in3 out0 out1 out2 out3 vdd0 vdd1 vdd2 vdd3 sample0 sample1 sample2 sample3
+save in0 in1 in2 in3 out0 out1 out2 out3 vdd0 vdd1 vdd2 vdd3
 + input_source0 input_source1 input_source2 input_source3
-+ xswitch0.gate xswitch0.top xswitch0.bottom xswitch0.bottom_feed xswitch0.control xswitch0.sample_n
-+ xswitch1.gate xswitch1.top xswitch1.bottom xswitch1.bottom_feed xswitch1.control xswitch1.sample_n
-+ xswitch2.gate xswitch2.top xswitch2.bottom xswitch2.bottom_feed xswitch2.control xswitch2.sample_n
-+ xswitch3.gate xswitch3.top xswitch3.bottom xswitch3.bottom_feed xswitch3.control xswitch3.sample_n
++ xswitch0.gate xswitch0.top xswitch0.bottom xswitch0.bottom_feed xswitch0.control xswitch0.sample_n xswitch0.sample_slow
++ xswitch1.gate xswitch1.top xswitch1.bottom xswitch1.bottom_feed xswitch1.control xswitch1.sample_n xswitch1.sample_slow
++ xswitch2.gate xswitch2.top xswitch2.bottom xswitch2.bottom_feed xswitch2.control xswitch2.sample_n xswitch2.sample_slow
++ xswitch3.gate xswitch3.top xswitch3.bottom xswitch3.bottom_feed xswitch3.control xswitch3.sample_n xswitch3.sample_slow
 + vswitch0#branch vswitch1#branch vswitch2#branch vswitch3#branch vprobe_ramp#branch
 tran 0.5n 15900n 0 2n
 
@@ -107,38 +107,44 @@ let bottom_reset_vgs = pair(v(xswitch0.sample_n),0, v(xswitch1.sample_n),0, v(xs
 let bottom_reset_vgd = pair(v(xswitch0.sample_n),v(xswitch0.bottom), v(xswitch1.sample_n),v(xswitch1.bottom), v(xswitch2.sample_n),v(xswitch2.bottom), v(xswitch3.sample_n),v(xswitch3.bottom))
 let bottom_reset_vds = pair(v(xswitch0.bottom),0, v(xswitch1.bottom),0, v(xswitch2.bottom),0, v(xswitch3.bottom),0)
 
-let kick_vgs = pair(v(sample0),v(xswitch0.bottom), v(sample1),v(xswitch1.bottom), v(sample2),v(xswitch2.bottom), v(sample3),v(xswitch3.bottom))
-let kick_vgd = pair(v(sample0),v(xswitch0.control), v(sample1),v(xswitch1.control), v(sample2),v(xswitch2.control), v(sample3),v(xswitch3.control))
+let kick_vgs = pair(v(xswitch0.sample_slow),v(xswitch0.bottom), v(xswitch1.sample_slow),v(xswitch1.bottom), v(xswitch2.sample_slow),v(xswitch2.bottom), v(xswitch3.sample_slow),v(xswitch3.bottom))
+let kick_vgd = pair(v(xswitch0.sample_slow),v(xswitch0.control), v(xswitch1.sample_slow),v(xswitch1.control), v(xswitch2.sample_slow),v(xswitch2.control), v(xswitch3.sample_slow),v(xswitch3.control))
 let kick_vds = pair(v(xswitch0.control),v(xswitch0.bottom), v(xswitch1.control),v(xswitch1.bottom), v(xswitch2.control),v(xswitch2.bottom), v(xswitch3.control),v(xswitch3.bottom))
 
 let follow_vgs = pair(v(xswitch0.gate),v(xswitch0.bottom), v(xswitch1.gate),v(xswitch1.bottom), v(xswitch2.gate),v(xswitch2.bottom), v(xswitch3.gate),v(xswitch3.bottom))
 let follow_vgd = gate_on_vgd
 let follow_vds = kick_vds
 
-let release_vgs = pair(v(sample0),v(vdd0), v(sample1),v(vdd1), v(sample2),v(vdd2), v(sample3),v(vdd3))
-let release_vgd = pair(v(sample0),v(xswitch0.control), v(sample1),v(xswitch1.control), v(sample2),v(xswitch2.control), v(sample3),v(xswitch3.control))
+let release_vgs = pair(v(xswitch0.sample_slow),v(vdd0), v(xswitch1.sample_slow),v(vdd1), v(xswitch2.sample_slow),v(vdd2), v(xswitch3.sample_slow),v(vdd3))
+let release_vgd = pair(v(xswitch0.sample_slow),v(xswitch0.control), v(xswitch1.sample_slow),v(xswitch1.control), v(xswitch2.sample_slow),v(xswitch2.control), v(xswitch3.sample_slow),v(xswitch3.control))
 let release_vds = pair(v(xswitch0.control),v(vdd0), v(xswitch1.control),v(vdd1), v(xswitch2.control),v(vdd2), v(xswitch3.control),v(vdd3))
 
 let discharge_vgs = pair(v(xswitch0.control),v(xswitch0.bottom), v(xswitch1.control),v(xswitch1.bottom), v(xswitch2.control),v(xswitch2.bottom), v(xswitch3.control),v(xswitch3.bottom))
 let discharge_vgd = gate_on_vgd
 let discharge_vds = pair(v(xswitch0.gate),v(xswitch0.bottom), v(xswitch1.gate),v(xswitch1.bottom), v(xswitch2.gate),v(xswitch2.bottom), v(xswitch3.gate),v(xswitch3.bottom))
 
-let inverter_n_vgs = pair(v(sample0),0, v(sample1),0, v(sample2),0, v(sample3),0)
-let inverter_n_vgd = pair(v(sample0),v(xswitch0.sample_n), v(sample1),v(xswitch1.sample_n), v(sample2),v(xswitch2.sample_n), v(sample3),v(xswitch3.sample_n))
+let inverter_n_vgs = pair(v(xswitch0.sample_slow),0, v(xswitch1.sample_slow),0, v(xswitch2.sample_slow),0, v(xswitch3.sample_slow),0)
+let inverter_n_vgd = pair(v(xswitch0.sample_slow),v(xswitch0.sample_n), v(xswitch1.sample_slow),v(xswitch1.sample_n), v(xswitch2.sample_slow),v(xswitch2.sample_n), v(xswitch3.sample_slow),v(xswitch3.sample_n))
 let inverter_n_vds = bottom_reset_vgs
 
 let inverter_p_vgs = release_vgs
 let inverter_p_vgd = inverter_n_vgd
 let inverter_p_vds = pair(v(xswitch0.sample_n),v(vdd0), v(xswitch1.sample_n),v(vdd1), v(xswitch2.sample_n),v(vdd2), v(xswitch3.sample_n),v(vdd3))
 
+* xcompensation has drain and source on out, so its Vds is zero.
+let compensation_vgs = pair(v(xswitch0.sample_n),v(out0), v(xswitch1.sample_n),v(out1), v(xswitch2.sample_n),v(out2), v(xswitch3.sample_n),v(out3))
+let compensation_vgd = compensation_vgs
+
 let boost_v = pair(v(xswitch0.top),v(xswitch0.bottom), v(xswitch1.top),v(xswitch1.bottom), v(xswitch2.top),v(xswitch2.bottom), v(xswitch3.top),v(xswitch3.bottom))
+
+set pairs = ( sample_vgs sample_vgd sample_vds charge_vgs charge_vgd charge_vds gate_on_vgs gate_on_vgd gate_on_vds bottom_in_vgs bottom_in_vgd bottom_in_vds bottom_reset_vgs bottom_reset_vgd bottom_reset_vds kick_vgs kick_vgd kick_vds follow_vgs follow_vgd follow_vds release_vgs release_vgd release_vds discharge_vgs discharge_vgd discharge_vds inverter_n_vgs inverter_n_vgd inverter_n_vds inverter_p_vgs inverter_p_vgd inverter_p_vds compensation_vgs compensation_vgd )
 
 * PHASE WINDOWS
 * Windows start at the edges of the buffer input, so each edge is judged with the phase it starts.
 let track = (time le 937.5n) + (time ge 5000n)*(time le 5937.5n) + (time ge 10000n)*(time le 10937.5n) + (time ge 15000n)
 let hold = 1 - track
 
-foreach pair sample_vgs sample_vgd sample_vds charge_vgs charge_vgd charge_vds gate_on_vgs gate_on_vgd gate_on_vds bottom_in_vgs bottom_in_vgd bottom_in_vds bottom_reset_vgs bottom_reset_vgd bottom_reset_vds kick_vgs kick_vgd kick_vds follow_vgs follow_vgd follow_vds release_vgs release_vgd release_vds discharge_vgs discharge_vgd discharge_vds inverter_n_vgs inverter_n_vgd inverter_n_vds inverter_p_vgs inverter_p_vgd inverter_p_vds
+foreach pair $pairs
   let largest = vecmax($pair * track)
   echo "m_{$pair}_max_track_v = $&largest"
   let largest = vecmax($pair * hold)
@@ -146,6 +152,14 @@ foreach pair sample_vgs sample_vgd sample_vds charge_vgs charge_vgd charge_vds g
 end
 let largest = vecmax(boost_v)
 echo "boost_capacitor_max_v = $&largest"
+
+* EDGES INCLUDED
+* Track and hold together cover the whole run, power-up included.
+let largest = 0
+foreach pair $pairs
+  let largest = max3(largest, vecmax($pair), 0)
+end
+echo "pair_max_v = $&largest"
 
 * INSIDE THE INPUT RANGE
 * The gate runs ahead of a top plate that is still settling, so the sampling device is judged here as well.
@@ -157,10 +171,33 @@ echo "m_sample_vgs_in_range_max_track_v = $&largest"
 let steady = track * ((time ge 50n)*(time le 937.5n) + (time ge 5050n)*(time le 5937.5n) + (time ge 10050n)*(time le 10937.5n) + (time ge 15050n))
 let steady = steady + hold * ((time ge 987.5n)*(time le 5000n) + (time ge 5987.5n)*(time le 10000n) + (time ge 10987.5n)*(time le 15000n))
 let largest = 0
-foreach pair sample_vgs sample_vgd sample_vds charge_vgs charge_vgd charge_vds gate_on_vgs gate_on_vgd gate_on_vds bottom_in_vgs bottom_in_vgd bottom_in_vds bottom_reset_vgs bottom_reset_vgd bottom_reset_vds kick_vgs kick_vgd kick_vds follow_vgs follow_vgd follow_vds release_vgs release_vgd release_vds discharge_vgs discharge_vgd discharge_vds inverter_n_vgs inverter_n_vgd inverter_n_vds inverter_p_vgs inverter_p_vgd inverter_p_vds
+foreach pair $pairs
   let largest = max3(largest, vecmax($pair * steady), 0)
 end
 echo "steady_pair_max_v = $&largest"
+
+* BOOSTED CHANNELS
+* The gate of xsample, xbottom_in and xfollow rises above vdd against the body. The smallest voltage from that gate
+* to any of their drains and sources, over steady track while the gate is above vdd, shows how far their channels
+* are inverted. The first track is left out, since its boost capacitors start empty.
+define min3(p1,p2,p3) (-max3(-(p1),-(p2),-(p3)))
+let largest = max3(max3(vecmax(v(xswitch0.gate)), vecmax(v(xswitch1.gate)), vecmax(v(xswitch2.gate))), vecmax(v(xswitch3.gate)), 0)
+echo "boosted_gate_body_max_v = $&largest"
+let lowest0 = min3(min3(v(xswitch0.gate)-v(in0), v(xswitch0.gate)-v(out0), v(xswitch0.gate)-v(xswitch0.bottom_feed)), v(xswitch0.gate)-v(xswitch0.bottom), v(xswitch0.gate)-v(xswitch0.control))
+let lowest1 = min3(min3(v(xswitch1.gate)-v(in1), v(xswitch1.gate)-v(out1), v(xswitch1.gate)-v(xswitch1.bottom_feed)), v(xswitch1.gate)-v(xswitch1.bottom), v(xswitch1.gate)-v(xswitch1.control))
+let lowest2 = min3(min3(v(xswitch2.gate)-v(in2), v(xswitch2.gate)-v(out2), v(xswitch2.gate)-v(xswitch2.bottom_feed)), v(xswitch2.gate)-v(xswitch2.bottom), v(xswitch2.gate)-v(xswitch2.control))
+let lowest3 = min3(min3(v(xswitch3.gate)-v(in3), v(xswitch3.gate)-v(out3), v(xswitch3.gate)-v(xswitch3.bottom_feed)), v(xswitch3.gate)-v(xswitch3.bottom), v(xswitch3.gate)-v(xswitch3.control))
+let steady_track = track * steady * (time ge 5000n)
+let smallest = 10
+let boosted = steady_track * (v(xswitch0.gate) gt v(vdd0))
+let smallest = min3(smallest, vecmin(lowest0 * boosted + 10 * (1 - boosted)), 10)
+let boosted = steady_track * (v(xswitch1.gate) gt v(vdd1))
+let smallest = min3(smallest, vecmin(lowest1 * boosted + 10 * (1 - boosted)), 10)
+let boosted = steady_track * (v(xswitch2.gate) gt v(vdd2))
+let smallest = min3(smallest, vecmin(lowest2 * boosted + 10 * (1 - boosted)), 10)
+let boosted = steady_track * (v(xswitch3.gate) gt v(vdd3))
+let smallest = min3(smallest, vecmin(lowest3 * boosted + 10 * (1 - boosted)), 10)
+echo "boosted_overdrive_min_v = $&smallest"
 
 * POINT VALUES ON A 0.5 NS GRID
 linearize v(out0) v(out1) v(out2) v(out3) v(input_source0) v(input_source1) v(input_source2) v(input_source3) vswitch0#branch vswitch1#branch vswitch2#branch vswitch3#branch vprobe_ramp#branch

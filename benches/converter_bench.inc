@@ -41,8 +41,21 @@ xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
-+ v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference)
++ v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference) v(xadc.top_p) v(xadc.top_n)
 tran 1n $&stop_time 0 2n
+
+* LOWEST TOP PLATE IN CONVERSION
+* Hold windows from the end of the first track on. In track the plates follow the input, and
+* before it they float at the reset level.
+let first_hold = 2.1875e-6
+let holding = (v(xadc.sample) lt 0.5 * vecmax(v(xadc.sample))) * (time gt first_hold)
+let top_low = vecmin(v(xadc.top_p) * holding + 10 * (1 - holding))
+let top_low_n = vecmin(v(xadc.top_n) * holding + 10 * (1 - holding))
+if top_low_n lt top_low
+  let top_low = top_low_n
+end
+let top_plate_min_mv = 1000 * top_low
+echo "top_plate_min_mv = $&top_plate_min_mv"
 wrdata converter.txt v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference)
 .endc

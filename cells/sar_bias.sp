@@ -25,11 +25,4 @@ xpull_5 start nmos_gate stack_4 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=20 ad=0
 xsense start nmos_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; half a unit, sinks 0.19 uA against the 41 nA pull-up at fast
 xkick pmos_gate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small gate so that a few nA lift start quickly
 
-* ESTIMATED WIRE LOADS
-* Plain capacitors, dropped once the block is drawn.
-cwire_nmos_gate nmos_gate vss 5f
-cwire_pmos_gate pmos_gate vss 5f
-cwire_degenerated degenerated vss 5f
-cwire_start start vss 2f
-cwire_ibias ibias vss 10f ; route to the comparator
 .ends sar_bias

@@ -61,16 +61,4 @@ xnand_n_b outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xnand_n_c outn reset_b nand_n_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnand_n_d nand_n_mid outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED WIRE LOADS
-* Dropped once the block is drawn.
-cw_gate_p gate_p vss 5f
-cw_gate_n gate_n vss 5f
-cw_tail tail vss 5f
-cw_diode_p diode_p vss 5f
-cw_diode_n diode_n vss 5f
-cw_set set vss 2f
-cw_reset reset vss 2f
-cw_outp outp vss 3f
-cw_outn outn vss 3f
-
 .ends sar_comparator

@@ -4,8 +4,10 @@ Design review
 The plan was read by reviewers who had no part in it, and a second set of cases came from a
 later reading of the plan and the requirements. Each failing case below was fixed in the
 plan before design started, or in the circuit when a run showed it. The last column names the
-run that covers the case and what that run showed here. Unless a row says otherwise, every
-figure comes from the schematic with estimated wire loads, because no block is drawn yet.
+run that covers the case and what that run showed here. The first two tables give the
+figures of the first cut, from the schematic with estimated wire loads. The third table comes
+from the first cut's own review and gives figures with the comparator and the bias block
+drawn and extracted, unless a row says otherwise.
 
 First review
 ------------
@@ -48,11 +50,9 @@ First review
      - medium
      - The rule is |Vgs|, |Vgd| and |Vds| at most 1.95 V in track and hold, the sampling
        device's gate-to-body excepted while its channel is inverted.
-     - bootstrap_stress at fast, 1.95 V, vin at 0, 0.95 V and vdd: every pair stays at or below
-       1.9504 V away from the edges of sample. Open: during the sub-nanosecond edges pairs reach
-       2.02 V (2.035 V over 10 seeds), and xbottom_in and xfollow also see vin + 0.9 vdd from
-       gate to body with inverted channels, a case the rule does not name. Listed in
-       signoff/pending.
+     - bootstrap_stress at fast, 1.95 V, vin at 0, 0.95 V and vdd: in the first cut every pair
+       stayed at or below 1.9504 V away from the edges of sample and reached 2.02 V at them.
+       The third table carries the case on.
    * - The first conversion after power-up or reset samples with empty boost capacitors and
        still pulses valid, and rst_n is released without a synchronizer.
      - medium
@@ -60,8 +60,9 @@ First review
        stays low for the first conversion after reset.
      - converter_dc: the first valid strobe comes at 10.63 us, in the second conversion after
        reset, and the post fails on any extra strobe because the number of codes must equal
-       the number of planned inputs. bootstrap_stress shows the first track with empty boost
-       capacitors 0.15 to 0.78 V short and the next one settled. logic_reset and logic_bench
+       the number of planned inputs. bootstrap_stress showed the first track with empty boost
+       capacitors 0.15 to 0.78 V short in the first cut (0.7 mV to 0.45 V after the changes of
+       the third table) and the next one settled. logic_reset and logic_bench
        are not built yet.
    * - CI time was undercounted, about 4.7 CPU-hours with unbounded runs.
      - medium
@@ -107,3 +108,77 @@ Second review
      - bias_startup: 1.24, 4.14 and 0.77 us at tt, slow and fast. With the start-up branch
        removed the zero-current copy never starts, and the planted fault
        tests/faults/bias_kick_on_wrong_gate.patch fails the row at every corner.
+
+Review of the first cut
+-----------------------
+
+A review of the first cut on the schematic found six more cases. Each was fixed or settled
+before the comparator was drawn, and the runs in the last column were made again with the
+comparator and the bias block drawn and extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 24 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - The sampling switch's devices reached 2.02 V (2.035 V over 10 seeds) for about 0.1 ns at
+       the edges of sample, and xbottom_in and xfollow see vin + 0.9 vdd from gate to body, a
+       case the stress rule did not name.
+     - medium
+     - sample reaches the cell's gates through 15 kOhm of res_high_po into 100 fF, a 1 pF MIM
+       on the input takes the overlap charge, and a dummy switch holds a sampled 0 V above vss.
+       The boosted-gate case is written into the stress rule: the channels are inverted, with
+       the gate at least 1.56 V above every drain and source at fast, so the oxide sees at
+       most the boost.
+     - bootstrap_stress is a project row (pair_max_v, at most 1.95 V, edges included) at fast
+       and at slow with vdd at 1.95 V: 1.9534 V at fast (1.9536 V over 10 seeds) and 1.9664 V
+       at slow with 1.95 V. Still missed after three recorded attempts, so it stands open in
+       signoff/pending with its best figures (doc/bootstrap.md).
+   * - The noise estimate left the StrongARM latch out, while the model's SNDR row leaves only
+       about 0.43 mV for comparator and sampling noise.
+     - medium
+     - noise adds latch_mv from .noise of a copy of the latch at the start of evaluation,
+       band-limited to its measured integration time and divided by the preamplifier gain.
+     - noise at tt, slow and fast: latch_mv 0.132, 0.077 and 0.200 mV, total_mv 0.229, 0.208
+       and 0.290 mV against 0.48 mV and the 0.43 mV that SNDR leaves (0.314 mV at the worst
+       crossing).
+   * - The static offset estimate (2.4 mV at slow) and the 30 seeds (1.6 mV) disagreed, and
+       the causes were not separated.
+     - medium
+     - A sensitivity run steps each matched device's threshold and weighs the trip shift with
+       the kit's matching constants.
+     - `make offset-sensitivity` at slow on the schematic: predicted 1.91 and 1.98 mV at 0.25
+       and 0.6 V, against 1.58 and 1.63 mV for the offset rows' seeds and 1.97 and 2.03 mV
+       for a second draw. The pair, loads, latch inputs, cancelling devices and cross-coupled
+       PMOS carry 99 % of the variance and are mirrored in the layout. Extracted, 100 seeds
+       give 2.11 and 2.17 mV against 3 mV (doc/comparator.md).
+   * - Each trip point was found from a fresh operating point, while in a conversion every
+       decision follows another and the preamplifier outputs dip at each one.
+     - low
+     - comparator_hysteresis finds the trip point after a decision either way and prints the
+       larger difference. A project row bounds it at 0.14 mV (0.1 LSB), the share that the
+       DC code budget gives droop and reference settling.
+     - comparator_hysteresis at tt, slow and fast: 0.034, 0.008 and 0.060 mV (0.074 mV at the
+       worst crossing). The memory comes from the SR latch's stored state, not the dip.
+   * - At slow the top plates dipped to about 0.04 V each time a group switched, because the
+       plates held on vref by the lvt pull-ups follow the top plate until they recover.
+     - medium
+     - converter_dc prints the lowest top plate over the hold windows, and a project row holds
+       it above 0 V so that no n+ junction on a top plate is forward-biased.
+     - converter_dc: 89.7, 38.9 and 143.7 mV at tt, slow and fast, and 17.5 mV at the worst
+       crossing (ss, 1.95 V, 0 C, `make crossings`). No junction is forward-biased, so no
+       charge is lost and the drivers were left as they are.
+   * - Only the comparator had been run with mismatch.
+     - medium
+     - A project row runs converter_dc at slow over 3 fixed mismatch seeds, within 3 LSB for
+       every seed. A whole-converter run takes about 7 minutes of one core, which sets the
+       count.
+     - converter_dc at slow with mismatch: code error 0.46, 0.85 and 0.62 LSB after endpoint
+       gain and offset removal, offset error 0.5, 1.5 and 2.5 LSB.
+
+The crossings of the specification's ranges were run once outside CI (`make crossings`,
+doc/crossings.md). They added two project rows: the pair headroom at fast with a 1.5 V
+supply (59.6 mV, held to at least 50 mV), and the switch stress at slow with 1.95 V.

@@ -23,37 +23,38 @@ SystemVerilog that runs inside ngspice through d_cosim.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn
-yet), from the `signoff run signoff/sar_adc.toml` that `.ci/run` made on a clean clone. Corners
-are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high R and C) and fast (ff, 1.95 V, 70 C, low R and C).
-The headroom margins at tt and fast come from `signoff sim signoff/sar_adc.toml
-comparator_headroom --corner tt,slow,fast`, run by hand, because the row names slow alone.
+The comparator and the bias block are drawn (layout/, `make layout`) and every bench that holds them simulates their extracted netlists. The other blocks are schematics without wire loads of their own beyond the estimates in cells/sar_adc.sp. The figures below come from `signoff run signoff/sar_adc.toml` and `signoff run signoff/comparator.toml`, which `.ci/run` makes on a clean clone, with fixed seeds. Corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high R and C) and fast (ff, 1.95 V, 70 C, low R and C). Where a row names fewer corners, the other columns come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast`, run by hand on the same netlists.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| DC code error after endpoint gain and offset removal (LSB) | converter_dc | 0.50 | 0.58 | 0.50 | 2 at tt, 3 |
-| Same at 1.4 V (LSB) | converter_dc | | 0.58 | | 3 (stretch) |
-| Slow sine code error, 32 conversions (LSB) | converter_sine | 0.86 | | | 2 |
-| Gain error of the endpoint fit (%) | converter_dc | 0.44 | 0.23 | 0.44 | reported |
+| DC code error after endpoint gain and offset removal (LSB) | converter_dc | 0.50 | 0.50 | 0.50 | 2 at tt, 3 |
+| Same, 3 mismatch seeds at slow (LSB, worst) | converter_dc | | 0.85 | | 3 |
+| Same at 1.4 V (LSB) | converter_dc | | 0.50 | | 3 (stretch) |
+| Slow sine code error, 32 conversions (LSB) | converter_sine | 0.62 | | | 2 |
+| Gain error of the endpoint fit (%) | converter_dc | 0.44 | 0.44 | 0.44 | reported |
 | Offset error of the endpoint fit (LSB) | converter_dc | 0 | 0 | 0 | reported |
-| vdd current at 200 kS/s (uA) | converter_dc | 13.5 | 9.5 | 18.4 | 45 at tt |
+| Lowest top plate during conversion (mV) | converter_dc | 89.7 | 38.9 | 143.7 | above 0 |
+| vdd current at 200 kS/s (uA) | converter_dc | 14.0 | 9.8 | 19.2 | 45 at tt |
 | vref current (uA) | converter_dc | 0.66 | 0.79 | 0.55 | reported |
-| Top-plate parasitics, share of the array (%) | top_plate | 0.38 | 0.31 | 0.45 | 4 |
-| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds (mV) | comparator_offset | | 1.58 / 1.63 | | 3 (2 stretch) |
-| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | 0.146 | 0.134 | 0.146 | 1 |
-| Decision time at 1.2 mV (ns) | comparator_speed | | 4.49 | | 30 |
-| Tail / pair margin beyond saturation (mV) | comparator_headroom | 486 / 245 | 159 / 309 | 706 / 126 | 100 at slow |
-| Input-referred noise, .noise estimate (mV rms) | noise | 0.184 | 0.197 | 0.191 | 0.48 |
-| Bias start-up, worse of ramp and zero-current start (us) | bias_startup | 1.24 | 4.14 | 0.77 | 10 |
+| Top-plate parasitics, share of the array (%) | top_plate | 0.48 | 0.40 | 0.57 | 4 |
+| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds (mV) | comparator_offset | | 1.49 / 1.56 | | 3 (2 stretch) |
+| Same, 100 other seeds, by hand (mV) | comparator_offset | | 2.11 / 2.17 | | |
+| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | 0.31 | 0.18 | 0.24 | 1 |
+| Decision time at 1.2 mV (ns) | comparator_speed | 3.67 | 7.20 | 3.05 | 30 |
+| Trip-point memory of the preceding decision (mV) | comparator_hysteresis | 0.034 | 0.008 | 0.060 | 0.14 |
+| Tail / pair margin beyond saturation (mV) | comparator_headroom | 485 / 236 | 159 / 300 | 706 / 117 | 100 at slow |
+| Pair margin at fast with a 1.5 V supply (mV) | comparator_headroom | | | 59.6 | 50 |
+| Input-referred noise with the latch, .noise estimate (mV rms) | noise | 0.229 | 0.208 | 0.290 | 0.48 |
+| Largest device voltage in the sampling switch, edges included (V) | bootstrap_stress | 1.816 | 1.576 (1.966 at 1.95 V) | 1.953 | 1.95 at 1.95 V |
+| Bias start-up, worse of ramp and zero-current start (us) | bias_startup | 1.47 | 5.32 | 0.90 | 10 |
 
-The vdd current excludes the SAR logic core, which runs in d_cosim and draws nothing in
-ngspice. Its budget is about 8 uA, and the flow's power report that will replace that estimate
-is not made yet. The bench holds rst_n low for 0.5 us,
-and the first valid strobe comes at 10.63 us, in the second conversion after reset.
+The comparator's own configuration (comparator and bias block drawn, 1 kOhm inputs onto 4.7 pF MIM capacitors) ends SIGNOFF PASS: DRC clean in KLayout and Magic, LVS match, and decision_time of 3.68, 7.22 and 3.06 ns. The comparator is 4051 um2 and the bias block 2924 um2.
 
-Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow,
-the comparator layout and the datasheet), are listed in signoff/pending. The last `.ci/run` on a
-clean clone took 22.3 minutes on 8 cores and ended SIGNOFF OPEN.
+The offset rows' 30 seeds happen to be a low draw. 100 other seeds at slow give 2.11 and 2.17 mV, so the 2 mV stretch goal is not held although its rows print it as met (doc/comparator.md). The sampling switch exceeds 1.95 V by a few millivolts at the edges of sample, and at slow with a 1.95 V supply by 16 mV, which stays open in signoff/pending after three recorded attempts (doc/bootstrap.md). The crossings of supply, temperature and process are in doc/crossings.md.
+
+The vdd current excludes the SAR logic core, which runs in d_cosim and draws nothing in ngspice. Its budget is about 8 uA, and the flow's power report that will replace that estimate is not made yet. The bench holds rst_n low for 0.5 us, and the first valid strobe comes at 10.63 us, in the second conversion after reset.
+
+Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow, and the datasheet), are listed in signoff/pending. The last `.ci/run` on a clean clone took CI_MINUTES minutes on 8 cores and ended SIGNOFF OPEN for signoff/sar_adc.toml and SIGNOFF PASS for signoff/comparator.toml.
 
 ## Set-up
 
@@ -73,9 +74,10 @@ means that everything that failed is listed in signoff/pending, which CI prints.
 | Folder | What it holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top level sar_adc.sp |
+| layout/ | klayout.db scripts that draw the comparator and the bias block into build/gds |
 | rtl/ | SAR logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches; benches/stimulus is written by `python3 -m sarmeas.stimulus` |
 | sarmeas/ | measurement code: stimulus, code decoding, endpoint fit |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | block notes, design review, design failures |
+| doc/ | block notes, crossings, design review, design failures |
 | tests/ | pytest tests, their cases and the planted faults |

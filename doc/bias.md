@@ -1,6 +1,6 @@
 # Bias generator
 
-sar_bias is a self-biased constant-gm (beta multiplier) core in weak inversion, with a res_high_po resistor, a start-up that compares currents, and one NMOS output. The output sinks about 1 uA from the comparator's diode-connected pfet_01v8_lvt reference, which the comparator mirrors up to its 10 uA preamplifier tail. The block contains no feedback amplifier. It is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+sar_bias is a self-biased constant-gm (beta multiplier) core in weak inversion, with a res_high_po resistor, a start-up that compares currents, and one NMOS output. The output sinks about 1 uA from the comparator's diode-connected pfet_01v8_lvt reference, which the comparator mirrors up to its 10 uA preamplifier tail. The block contains no feedback amplifier. It is drawn (layout/sar_bias.py), and signoff/sar_adc.toml and signoff/comparator.toml simulate the netlist extracted from that layout. Each figure below says whether it comes from the schematic or the extracted layout.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -54,21 +54,32 @@ For each copy the start time is the last sample below 90 % of the final output c
 
 The bench integrates with Gear, because trapezoidal integration left the branch currents ringing from step to step long after the voltages had settled.
 
+## Layout
+
+layout/sar_bias.py draws the block with klayout.db by hand-written coordinates (`make layout`, build/gds/sar_bias.gds, about 65 um by 45 um, 2924 um2). From the bottom:
+
+- Six res_high_po strips of 0.35 um by 58 um at 0.83 um pitch. The four segments are joined at alternate ends, and a dummy strip at each side has both ends on vss.
+- The core row, gates up: dummy, four units of xwide_n, xdiode_n, four units of xwide_n, dummy. The row is common-centroid about xdiode_n.
+- The output row, gates down, facing the core row across the nmos_gate line: dummy, the three xoutput units centred over xdiode_n, xsense, dummy. xkick sits above the core row's right dummy.
+- One n-well with xmirror_p and xdiode_p side by side in the same orientation, the five hvt pull-ups folded at 1.9 um pitch, and the vdd tap rail.
+
+LVS matches 16 devices and 3 ports, and DRC finds no violation in KLayout's deck or Magic's (`signoff run signoff/comparator.toml`). Wiring capacitance from the extracted netlist (`signoff extract signoff/comparator.toml sar_bias`) is 65.1 fF on nmos_gate, 24.1 fF on pmos_gate, 22.7 fF on degenerated, 3.9 fF on start and 4.9 fF on ibias inside the block, against the 5, 5, 5, 2 and 10 fF estimated before drawing. The larger nmos_gate load slows the start from a ramp at slow from 4.1 to 5.3 us.
+
 ## Results
 
-All from `signoff sim signoff/sar_adc.toml bias_startup --corner tt,slow,fast` on the schematic.
+From `signoff sim signoff/sar_adc.toml bias_startup --corner tt,slow,fast` on the extracted layout.
 
 | Corner | start_us | ramp_start_us | zero_start_us | ibias_ua | supply_ua | output_margin_mv |
 |---|---|---|---|---|---|---|
-| tt | 1.24 | 1.24 | 0.195 | 0.971 | 1.581 | 1268 |
-| slow | 4.135 | 4.135 | 0.565 | 0.755 | 1.240 | 853 |
-| fast | 0.765 | 0.765 | 0.135 | 1.259 | 2.066 | 1553 |
+| tt | 1.47 | 1.47 | 0.235 | 0.971 | 1.581 | 1268 |
+| slow | 5.315 | 5.315 | 0.705 | 0.747 | 1.229 | 854 |
+| fast | 0.90 | 0.90 | 0.16 | 1.270 | 2.080 | 1552 |
 
-The output stays within 26 % of 1 uA, and the whole block, output branch included, draws at most 2.07 uA. The crossings and other checks below were run with a pfet_01v8_lvt 4/2 load, before the load took the comparator's reference size.
+The schematic with its estimated wire loads gave 1.24, 4.135 and 0.765 us. The output stays within 27 % of 1 uA, and the whole block, output branch included, draws at most 2.08 uA. output_margin_mv is read from a copy of xoutput in the testbench, biased at the block's own gate and drain voltages, because the extracted netlist renumbers the devices. The crossings and other checks below were run with a pfet_01v8_lvt 4/2 load, before the load took the comparator's reference size.
 
-### Crossings (schematic)
+### Crossings (schematic, before drawing)
 
-Run once outside CI with a private configuration that adds these corners to the locked ones.
+Run once outside CI with a private configuration that adds these corners to the locked ones. The crossings of the drawn block are in the converter's crossings note (doc/crossings.md).
 
 | Corner | start_us | ibias_ua | supply_ua |
 |---|---|---|---|

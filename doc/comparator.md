@@ -1,6 +1,6 @@
 # Comparator
 
-All figures in this note are from the schematic (cells/sar_comparator.sp with its estimated wire loads), simulated by `signoff sim` on the benches named beside them. Nothing here has been extracted from a layout yet.
+Each figure in this note says whether it comes from the schematic (cells/sar_comparator.sp) or from the netlist extracted from the layout (layout/sar_comparator.py, `parasitics = "c"`), and names the `signoff` run that made it. Since the block is drawn, signoff/sar_adc.toml simulates the extracted netlist in every bench that holds the comparator, and the schematic has lost its estimated wire loads.
 
 ## Design
 
@@ -46,7 +46,7 @@ The pair and load were sized from
 
     sigma^2 = 2 [AVTp^2/(Wp Lp) + (VEBp/VEBn)^2 AVTn^2/(Wn Ln)] + sigma_latch^2 / A^2
 
-with AVTp = 10.89 mV um (pfet_01v8_lvt), AVTn = 5.456 mV um (nfet_01v8_lvt) and A = gm_p/gm_n, which SAR ADC architecture (Blocks and budgets) writes as VEBn/VEBp. The pair gives 1.28 mV. The measured static gain A is 1.39 to 1.73 (comparator_headroom), so the load gives 0.82 to 1.02 mV and the latch input pair, 2 x 10.89^2 / 36 um2 = (2.57 mV)^2 at the latch, gives 1.48 to 1.85 mV. The static estimate at slow is therefore 2.4 mV. The measured sigma is lower (1.6 mV at slow). We have not separated the causes. A likely one is the dip described above, during which the loads are off and the preamplifier outputs integrate the pair's differential current, so the latch sees more than the static gain.
+with AVTp = 10.89 mV um (pfet_01v8_lvt), AVTn = 5.456 mV um (nfet_01v8_lvt) and A = gm_p/gm_n, which SAR ADC architecture (Blocks and budgets) writes as VEBn/VEBp. The pair gives 1.28 mV. The measured static gain A is 1.39 to 1.73 (comparator_headroom), so the load gives 0.82 to 1.02 mV and the latch input pair, 2 x 10.89^2 / 36 um2 = (2.57 mV)^2 at the latch, gives 1.48 to 1.85 mV. The static estimate at slow is therefore 2.4 mV. It overstates the latch input pair and leaves out the cancelling and cross-coupled devices. The offset sensitivity run below separates the causes.
 
 The gain is below the 2.5 to 3 that SAR ADC architecture (Blocks and budgets) assumes. In weak inversion gm_p/I cannot exceed 1/(n UT), so A is at most VEBn/(2 n UT). At fast the pair source at 0.25 V common mode sits only about 0.78 V up, and the load's VGSn must stay 100 mV plus the pair's VSDsat below it. That leaves VEBn near 0.25 V and A near 1.7 at fast. We kept the headroom and made the latch larger instead.
 
@@ -57,34 +57,145 @@ The headroom margins are
 
 with the well on vdd adding body effect to VSGp, most at the low common mode.
 
+## Offset
+
+The offset sensitivity run steps the threshold of one matched device at a time and bisects the trip point at 0.25 and 0.6 V common mode as comparator_offset does (14 decisions within 25 mV for the nominal trip, then 13 within 8 mV of it for each step). The step is 4 mV of the kit's delvto, which is the parameter that the kit's mismatch draws. For both device types a delvto of -x acts like +x in series with the gate. The pair's own figure of 0.92 rather than 1 shows that the two are not quite the same in this model.
+
+The predicted sigma combines each trip shift S_i (per mV at the gate) with that device's threshold sigma:
+
+    sigma^2 = sum over i of (S_i sigma_VT,i)^2,    sigma_VT,i = k_i AVT / sqrt(W_i L_i)
+
+AVT is the kit's own matching constant (sw_mm_vth0 in the models_global.spice file of the kit's combined model library). It is 10.89 mV um for pfet_01v8_lvt, 5.456 mV um for nfet_01v8_lvt, 5.856 mV um for pfet_01v8 and 3.356 mV um for nfet_01v8. k_i is 1, except for nfet_01v8, whose model multiplies its mismatch draw by its geometry factor (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(W L)), with W and L in um. That factor is 1.18 for the cross-coupled NMOS and 1.83 for the input switches.
+
+`make offset-sensitivity` (`signoff sim benches/design_runs.toml offset_sensitivity --corner slow`, schematic, 600 transients, about 3.5 minutes) gives the following. Contributions are for both devices of a pair together. The two devices of a pair move the trip by equal and opposite amounts within 0.01.
+
+| Devices | Model, W/L (um) | sigma_VT (mV) | S at 0.25 V | S at 0.6 V | Contribution at 0.25 V (mV) | Contribution at 0.6 V (mV) |
+|---|---|---|---|---|---|---|
+| xpair_p, xpair_n | pfet_01v8_lvt, 69/2.1 | 0.90 | 0.92 | 0.92 | 1.18 | 1.18 |
+| xload_p, xload_n | nfet_01v8_lvt, 6/5 | 1.00 | 0.64 | 0.67 | 0.90 | 0.94 |
+| xlatch_in_p, xlatch_in_n | pfet_01v8_lvt, 24/1.5 | 1.82 | 0.30 | 0.31 | 0.76 | 0.79 |
+| xcancel_p, xcancel_n | pfet_01v8_lvt, 16/1.5 | 2.22 | 0.22 | 0.23 | 0.69 | 0.72 |
+| xcross_pp, xcross_pn | pfet_01v8_lvt, 4/1 | 5.45 | 0.078 | 0.084 | 0.60 | 0.65 |
+| xcross_np, xcross_nn | nfet_01v8, 2/1 | 2.80 | 0.015 | 0.012 | 0.06 | 0.05 |
+| xswitch_p, xswitch_n | nfet_01v8, 2/0.15 | 11.2 | < 0.006 | < 0.006 | 0.00 | 0.05 |
+| xclear_set, xclear_reset | nfet_01v8, 0.5/0.15 | 44.2 | < 0.006 | < 0.006 | 0.02 | 0.18 |
+| xclear_stack_p, xclear_stack_n | nfet_01v8, 0.5/0.15 | 44.2 | < 0.006 | < 0.006 | 0.05 | 0.06 |
+| xset_n, xreset_n | nfet_01v8, 0.65/0.15 | 32.2 | < 0.006 | < 0.006 | 0.06 | 0.19 |
+| xset_p, xreset_p | pfet_01v8, 1.3/0.15 | 13.3 | < 0.006 | < 0.006 | 0.02 | 0.02 |
+| Predicted sigma | | | | | 1.91 | 1.98 |
+| 30 seeds of the offset rows | | | | | 1.58 | 1.63 |
+| 30 seeds, second draw | | | | | 1.97 | 2.03 |
+
+Trip shifts below 0.006 per mV are at the resolution of the run (about 2 uV of trip for the 4 mV step). The second draw is `signoff sim signoff/sar_adc.toml comparator_offset --corner slow --seed 2` on the schematic. The sigma of 30 samples is uncertain by about 13 %, so both draws agree with the prediction, and the first one was low by chance. The offset rows' draw was run with the estimated wire loads of the schematic, the sensitivity run and the second draw after they had been dropped for the layout.
+
+The latch inputs move the trip by only 0.30 per mV, so the latch sees the input amplified about 3.3 times, more than twice the static gain of 1.39 to 1.46 at slow. This fits the preamplifier outputs integrating the pair's differential current during the kickback dip. The cancelling devices set how much charge each preamplifier output gets back when clk_b falls, so their mismatch acts as a differential step at the start of evaluation and counts almost as much as that of the latch inputs.
+
+On the extracted netlist (comparator and bias block drawn) three draws at slow gave:
+
+| Draw | Seeds | Sigma at 0.25 V (mV) | Sigma at 0.6 V (mV) |
+|---|---|---|---|
+| The offset rows of `signoff run signoff/sar_adc.toml` | 30 | 1.49 | 1.56 |
+| `signoff sim signoff/sar_adc.toml comparator_offset --corner slow --samples 100 --seed 3` | 100 | 2.11 | 2.17 |
+| The offset rows' seeds with only the comparator drawn, the bias block still schematic | 30 | 2.38 | 2.46 |
+
+The seeds reach the devices in the order of the netlist, so drawing the bias block, which changed that order, gave the same 30 seeds another draw. The 100-seed figure, uncertain by about 7 %, is the one to use: about 2.1 mV at slow, 10 % above the schematic's prediction, against 3 mV. The offset rows' 30 seeds are a low draw, so the stretch rows print 2 mV as met while the 100 seeds show that it is not. The rise over the schematic was not separated into its causes. The extracted diode and latch nodes carry several times their estimated wiring (see Layout), which slows the decision from 4.5 to 7.2 ns at slow and likely lowers the gain that the latch sees during the dip.
+
+In the layout the pair must match best (35 to 39 % of the variance), then the loads (22 to 23 %), the latch inputs (16 %), the cancelling devices (13 %) and the cross-coupled PMOS (10 to 11 %). The cross-coupled NMOS, the input switches, the clearing devices and the output inverters add under 1 % each. The nominal trip of the schematic is 8 uV at both common modes, so asymmetric wiring around these five pairs would show directly as a nominal offset in the extracted netlist.
+
 ## Noise
 
-ngspice devices are silent in transient, so the comparator noise is an estimate from .noise. The preamplifier is biased as between two decisions (gates joined, latch in reset). Its differential output noise is integrated from 10 Hz to 10 GHz and divided by the gain from the gates at 1 kHz. The noise bench then refers it to the converter input by the dilution (Ca + Cg)/Ca, where Cg is the comparator's input capacitance and Ca the array's, both from an AC current at 1 MHz at that corner, and adds sqrt(2kT/Ca). Cp is left out, which overstates the dilution and the sampling noise. kT comes from the 4kTR density of a plain resistor in the same deck, which also checks that the Sparse solver is in use. The latch's own noise is not included, because the latch is in reset at the operating point.
+ngspice devices are silent in transient, so the noise is an estimate from .noise, in three parts.
+
+- Preamplifier. It is biased as between two decisions (gates joined, latch in reset). Its differential output noise is integrated from 10 Hz to 10 GHz and divided by the gain from the gates at 1 kHz (comparator_mv).
+- Latch. A copy of the latch tail switch, input pair and cross-coupled devices in the testbench is biased as at the start of evaluation: tail on, and both latch outputs held near vss by noiseless 1 Ohm resistors, so its output is the differential current. Its gates sit at the mean of the preamplifier outputs over the integration time T, the time from clk rising to the leading latch output crossing vdd/2 in a transient of one decision at 1.2 mV in the same deck. The latch integrates its input current over T, which passes white noise in a bandwidth of 1/(2T). The gate-referred density of the copy is therefore weighted by a single pole at 1/(pi T), which has the same noise bandwidth, integrated from 10 Hz to 10 GHz and divided by the preamplifier gain (latch_mv).
+- Sampling. sqrt(2kT/Ca), with kT from the 4kTR density of a plain resistor in the same deck, which also checks that the Sparse solver is in use.
+
+The first two are referred to the converter input by the dilution D = (Ca + Cg)/Ca, where Cg is the comparator's input capacitance and Ca the array's, both from an AC current at 1 MHz at that corner:
+
+    total_mv^2 = D^2 (comparator_mv^2 + latch_mv^2) + sampling_mv^2
+
+Cp is left out, which overstates the dilution and the sampling noise. The latch copy carries its largest current with its outputs held low, and T runs into regeneration, so latch_mv is an estimate and not a bound. The bench prints the figures of the common mode (0.25 or 0.6 V) with the larger total.
+
+The input_noise row allows 0.48 mV. The model's SNDR row (58 dB for a -0.5 dBFS sine) leaves only about 0.43 mV beside the 0.395 mV of quantization, so we hold total_mv under 0.43 mV at every corner.
+
+## Decision memory
+
+In a conversion every decision follows another, and the preamplifier outputs dip at each one. comparator_hysteresis therefore finds each trip point after a first decision on 100 mV, in the same transient and with the converter's timing: clk is high for the first half of each 312.5 ns cycle, the decisions start at 80 and 392.5 ns, and the input steps from the first level to the bisected one 4 ns after clk falls, where the converter switches its plates. The bisection takes 16 decisions within 25 mV (0.76 uV resolution), each with its own first decision, once after a decision for inp (outp) and once after one for inn (outn). hysteresis_mv is the larger of the two differences at 0.25 and 0.6 V.
+
+| Figure (mV) | tt | slow | fast |
+|---|---|---|---|
+| after_outp_low_cm_mv | 0.0187 | 0.0072 | 0.0431 |
+| after_outn_low_cm_mv | -0.0187 | -0.0072 | -0.0431 |
+| after_outp_high_cm_mv | 0.0210 | 0.0088 | 0.0431 |
+| after_outn_high_cm_mv | -0.0187 | -0.0088 | -0.0431 |
+| hysteresis_mv | 0.040 | 0.018 | 0.086 |
+
+These are from `signoff sim signoff/sar_adc.toml comparator_hysteresis --corner tt,slow,fast` on the schematic. After a decision for inp the trip point moves up, so the memory works against repeating a decision.
+
+At fast and 0.6 V the trip points stayed exactly the same with the first decision on 0.7 V instead of 100 mV, and with reltol=1e-6 and vntol=1e-9 (scratch copies of the bench). In a scratch transient of the same case, every preamplifier and latch node of the two histories agreed within 0.1 uV just before the second decision. Only the SR latch differed (outp, outn, nand_p_mid and nand_n_mid). The memory therefore comes from the stored SR state, most likely through the load it puts on the output inverters as in the NOR latch failure but a hundred times smaller, and not from the dip.
+
+We keep hysteresis_mv under 0.14 mV (0.1 LSB) at every corner. The memory moves each threshold by half that difference with the previous bit, a code-dependent error like hold droop and reference settling, which the DC code budget gives 0.1 LSB each. The fast corner uses 62 % of it.
+
+## Layout
+
+![Comparator layout](comparator_layout.png)
+
+layout/sar_comparator.py draws every device directly with klayout.db and wires it by hand-written coordinates (`make layout`, build/gds/sar_comparator.gds). The drawing primitives it shares with the bias block are in layout/shapes.py, and layout/render_png.py draws the picture above from the GDS. The cell is 67.35 um by 60.15 um (4051 um2). The p side is on the left of a vertical mirror axis, and the rows are, from the top:
+
+- The tail row, one pfet_01v8_lvt diffusion of 22 fingers of 10/2 um with the two xreference fingers at the centre and ten xtail fingers each side. The gates join on the ibias bar under the row.
+- Two rows of the input pair, eight fingers of 8.625/2.1 um each (8 x 8.625 = 69 um a side). The upper row is A B B A with its gates down and the lower row B A A B with its gates up, two fingers a unit sharing a drain, so the pair is common-centroid in both directions. Each row ends in a dummy finger with every terminal on vdd. The gate_p and gate_n tracks run between the rows, and each net has two short and two long risers.
+- The input switches and xshort beside the pair, outside its n-well, each at the end of its gate track with its own substrate tap.
+- The latch PMOS row, gates down, mirrored about the axis from the centre out: latch tail, latch inputs, cancelling devices, cross-coupled PMOS, inverter PMOS and SR NAND PMOS. The connect inverter sits at the left end and the clock inverter at the right end.
+- A channel of met2 tracks with five vss shields, then the NMOS row, gates up: the loads under the diode risers, then the clearing devices, the cross-coupled NMOS, the inverter, SR and control NMOS, and the vss rail.
+
+The loads and the cross-coupled devices are two fingers each, so the two sides share orientation. The offset sensitivity run above ranks the pair, the loads, the latch inputs, the cancelling devices and the cross-coupled PMOS, and all five are mirrored about the one axis with like wiring. Couplings between the latch nodes that differed by a tenth of a femtofarad from side to side gave the first clean layout a trip point of -1.9 mV, so the set, reset, outp and outn tracks now run between vss shields and every riser of a pair runs past both tracks (doc/failures/comparator-layout-latch-output-coupling.md).
+
+Wiring capacitance from the extracted netlist (`signoff extract signoff/comparator.toml sar_comparator`, all wiring capacitors on the net), against the estimates that the schematic carried before the block was drawn:
+
+| Node | p side (fF) | n side (fF) | Estimate before drawing (fF) |
+|---|---|---|---|
+| gate_p, gate_n | 24.79 | 25.01 | 5 |
+| diode_p, diode_n | 32.89 | 32.79 | 5 |
+| stack_p, stack_n | 9.15 | 9.14 | |
+| set, reset | 19.20 | 19.23 | 2 |
+| tail | 56.26 | | 5 |
+| latch_tail | 11.58 | | |
+
+The whole cell carries 519.6 fF of wiring. The diode and latch nodes carry several times the estimate, so the extracted decision is slower than the schematic's (see Results).
+
+signoff/comparator.toml signs the block off on its own, with the bias block (also drawn, see Bias generator) beside it and its own comparator_speed bench (benches/comparator_speed_drawn.sp): each input through 1 kOhm onto a 48.5 um square cap_mim_m3_1 (about 4.7 pF), the clock and connect through kit cells fed through 50 Ohm with 1 ns edges, and the outputs into kit buffers. `signoff run signoff/comparator.toml` ends SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match (38 devices and 9 ports), and decision_ns of 3.68, 7.22 and 3.06 ns at tt, slow and fast against 30 ns. The planted layout fault tests/faults/comparator_layout_pair_finger_swapped.patch takes one drain strip of xpair_p to diode_n, and LVS fails on it.
 
 ## Results
 
-Each row is one `signoff sim signoff/sar_adc.toml BENCH --corner C` run with the bias block (cells/sar_bias.sp) supplying ibias. Offset statistics are over the 30 fixed seeds of the offset rows, with mismatch. The other benches are nominal.
+Schematic columns are `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast` before the block was drawn: the offset, speed and headroom rows with the estimated wire loads, the noise and hysteresis rows after they had been dropped. Extracted columns are the same command with the comparator and the bias block drawn (`parasitics = "c"`). Offset statistics are over the offset rows' 30 fixed seeds; see Offset for a 100-seed draw at slow. The bias block supplies ibias throughout.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| offset_low_cm_mv, sigma (mV) | 1.63 | 1.58 | 1.97 | 3 at slow |
-| offset_high_cm_mv, sigma (mV) | 1.67 | 1.63 | 2.00 | 3 at slow |
-| cm_shift_mv, largest of 30 (mV) | 0.146 | 0.134 | 0.146 | 1 |
-| decision_ns (ns) | 2.63 | 4.49 | 2.34 | 30 at slow |
-| tail_margin_mv (mV) | 486 | 159 | 706 | 100 at slow |
-| pair_margin_mv (mV) | 245 | 309 | 126 | 100 at slow |
-| comparator_mv (mV) | 0.167 | 0.183 | 0.168 | |
-| sampling_mv (mV) | 0.042 | 0.036 | 0.050 | |
-| total_mv (mV) | 0.184 | 0.197 | 0.191 | 0.48 |
-| gate_ff (fF) | 344 | 339 | 373 | |
-| dilution | 1.073 | 1.059 | 1.097 | |
-| preamp_pole_mhz (MHz) | 16.5 | 14.1 | 18.6 | |
-| tail_current_ua (uA) | 10.2 | 7.5 | 13.7 | |
-| gain_low_cm, gain_high_cm | 1.62, 1.56 | 1.46, 1.39 | 1.73, 1.73 | |
+| Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted | Limit |
+|---|---|---|---|---|---|---|---|
+| offset_low_cm_mv, sigma (mV) | 1.63 | 2.19 | 1.58 | 1.49 | 1.97 | 2.48 | 3 at slow |
+| offset_high_cm_mv, sigma (mV) | 1.67 | 2.31 | 1.63 | 1.56 | 2.00 | 2.54 | 3 at slow |
+| cm_shift_mv, largest of 30 (mV) | 0.146 | 0.305 | 0.134 | 0.183 | 0.146 | 0.244 | 1 |
+| decision_ns (ns) | 2.63 | 3.67 | 4.49 | 7.20 | 2.34 | 3.05 | 30 at slow |
+| hysteresis_mv (mV) | 0.040 | 0.034 | 0.018 | 0.008 | 0.086 | 0.060 | 0.14 (our bound) |
+| tail_margin_mv (mV) | 486 | 485 | 159 | 159 | 706 | 706 | 100 at slow |
+| pair_margin_mv (mV) | 245 | 236 | 309 | 300 | 126 | 117 | 100 at slow |
+| comparator_mv (mV) | 0.168 | 0.161 | 0.184 | 0.176 | 0.169 | 0.163 | |
+| latch_mv (mV) | 0.158 | 0.132 | 0.093 | 0.077 | 0.232 | 0.200 | |
+| integration_ns (ns) | 2.39 | 3.11 | 3.43 | 5.23 | 2.16 | 2.68 | |
+| sampling_mv (mV) | 0.042 | 0.042 | 0.036 | 0.036 | 0.050 | 0.050 | |
+| total_mv (mV) | 0.250 | 0.229 | 0.221 | 0.208 | 0.318 | 0.290 | 0.48, and 0.43 for SNDR |
+| gate_ff (fF) | 339 | 379 | 334 | 373 | 368 | 410 | |
+| dilution | 1.072 | 1.080 | 1.058 | 1.065 | 1.096 | 1.106 | |
+| preamp_pole_mhz (MHz) | 16.7 | 15.6 | 14.2 | 13.1 | 18.7 | 17.7 | |
+| tail_current_ua (uA) | 10.2 | 10.2 | 7.5 | 7.5 | 13.7 | 13.7 | |
+| gain_low_cm, gain_high_cm | 1.62, 1.56 | 1.61, 1.56 | 1.46, 1.39 | 1.46, 1.39 | 1.73, 1.73 | 1.71, 1.72 | |
+
+The extracted offsets at tt and fast come from the run folders of the offset change row, which draws the same 30 seeds at every corner. The extracted wiring slows the decision by half and lengthens the latch's integration time, which lowers latch_mv. The gate wiring adds about 40 fF to the gate capacitance, so the dilution rises by under 1 %.
 
 The preamplifier pole of 14 MHz at slow is a time constant of 11 ns, which the settling half period must allow for after each plate switch.
 
-We also ran these outside the three corners, once each:
+With the estimated wire loads the schematic noise run gave total_mv of 0.247, 0.220 and 0.314 mV, and comparator_hysteresis at slow gave 0.015 mV.
+
+Before the block was drawn we also ran these outside the three corners, once each, on the schematic. The crossings of the drawn block are in doc/crossings.md.
 
 | Case | Bench | Result |
 |---|---|---|
@@ -104,11 +215,14 @@ The supply current at tt, with the bias block, the clock gate and the output buf
 - comparator_offset bisects the trip point of v(inp) - v(inn) at 0.25, 0.35, 0.45 and 0.6 V in 12 decisions each, within plus or minus 25 mV. Every decision is its own transient in which connect rises at 5 ns and clk 75 ns later, so connect toggles once per decision. The inputs come through 1 kOhm onto a sar_cdac each.
 - comparator_speed finds the trip point at 0.25 and 0.6 V in the same way and then times four decisions at 1.2 mV either side of it. A first decision on 20 mV the other way makes sure that the timed one moves the SR latch.
 - comparator_headroom sweeps the common mode at DC with the gates joined and the latch in reset. VSDsat comes from replica devices biased from the block's nodes through voltage-controlled sources, so the replicas must follow xtail and xpair_p.
-- The offset and speed benches set reltol=1e-5 and vntol=1e-8. At the default tolerances a 0.4 mV input was decided wrongly at slow.
+- comparator_hysteresis bisects the trip point at 0.25 and 0.6 V in 16 decisions, each after a first decision on 100 mV either way in the same transient (see Decision memory). It reads only the comparator's ports, so it runs unchanged on the extracted netlist.
+- noise runs .noise with `option sparse`, because KLU breaks .noise, and one transient a common mode for the latch's integration time. Its latch copy must follow xlatch_tail, xlatch_in_p, xcross_pp and xcross_np.
+- offset_sensitivity is a design run outside CI (`make offset-sensitivity`, slow only). Its device list, models and matching constants are typed in its control section and must follow the cell.
+- The offset, speed, hysteresis and sensitivity benches set reltol=1e-5 and vntol=1e-8. At the default tolerances a 0.4 mV input was decided wrongly at slow.
 
 ## Open items
 
-- Not yet run: the extracted layout, crossings beyond the cases listed above, and the whole converter with this comparator.
-- The latch's own noise is not in the .noise estimate. It is divided by the preamplifier gain of 1.4 to 1.7 and has not been bounded yet.
-- The preamplifier gain is lower than budgeted, so the latch carries more of the offset budget than planned.
+- latch_mv comes from a static copy of the latch at the start of evaluation. ngspice has no periodic noise analysis to check it against.
+- The preamplifier's static gain is lower than budgeted. During a decision the latch sees about 3.3 times the input, so the latch inputs carry 16 % of the offset variance.
+- The extracted offset sigma at slow is about 2.1 mV over 100 seeds, so the 2 mV stretch goal is not held, although the offset rows' 30 seeds print it as met. Before drawing, a scratch copy of the cell with the cross-coupled PMOS at 8/2 predicted 1.85 and 1.91 mV with the sensitivity run, and comparator_speed at slow gave 8.4 ns instead of 4.3 ns.
 - The kit models no back-bias dependence of threshold mismatch, so cm_shift_mv excludes it.
