@@ -54,7 +54,7 @@ The offset rows' 30 seeds happen to be a low draw. 100 other seeds at slow give 
 
 The vdd current excludes the SAR logic core, which runs in d_cosim and draws nothing in ngspice. Its budget is about 8 uA, and the flow's power report that will replace that estimate is not made yet. The bench holds rst_n low for 0.5 us, and the first valid strobe comes at 10.63 us, in the second conversion after reset.
 
-Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow, and the datasheet), are listed in signoff/pending. The last `.ci/run` on a clean clone took CI_MINUTES minutes on 8 cores and ended SIGNOFF OPEN for signoff/sar_adc.toml and SIGNOFF PASS for signoff/comparator.toml.
+Rows not met yet, and parts not built yet (the real-number model, the logic's benches and flow, and the datasheet), are listed in signoff/pending. The last `.ci/run` on a clean clone took 23.9 minutes on 8 cores and ended SIGNOFF OPEN for signoff/sar_adc.toml and SIGNOFF PASS for signoff/comparator.toml.
 
 ## Set-up
 
