@@ -23,7 +23,7 @@ SystemVerilog that runs inside ngspice through d_cosim.
 
 ## Results
 
-The comparator and the bias block are drawn (layout/, `make layout`) and every bench that holds them simulates their extracted netlists. The other blocks are schematics without wire loads of their own beyond the estimates in cells/sar_adc.sp. The figures below come from `signoff run signoff/sar_adc.toml` and `signoff run signoff/comparator.toml`, which `.ci/run` makes on a clean clone, with fixed seeds. Corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high R and C) and fast (ff, 1.95 V, 70 C, low R and C). Where a row names fewer corners, the other columns come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast`, run by hand on the same netlists.
+The comparator and the bias block are drawn (layout/, `make layout`) and every bench that holds them simulates their extracted netlists. The other blocks are schematics, with the estimated wire loads of cells/sar_bootstrap.sp and of the top level cells/sar_adc.sp (top and bottom plates). The figures below come from `signoff run signoff/sar_adc.toml` and `signoff run signoff/comparator.toml`, which `.ci/run` makes on a clean clone, with fixed seeds. Corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high R and C) and fast (ff, 1.95 V, 70 C, low R and C). Where a row names fewer corners, the other columns come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast`, run by hand on the same netlists.
 
 | Figure | Bench | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
