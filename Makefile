@@ -7,7 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 VVP := build/rtl/sar_logic.vvp
 
-.PHONY: all rtl layout generated converter test pytest signoff offset-sensitivity crossings clean
+.PHONY: all rtl layout generated converter test pytest signoff offset-sensitivity crossings model-long \
+	plots clean
 
 all: converter
 
@@ -50,6 +51,17 @@ CROSSING_BENCHES := bias_startup comparator_speed comparator_headroom comparator
 crossings: rtl
 	$(SIGNOFF) sim benches/design_runs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/design/crossings
+
+# outside CI: a 16384-point spectrum at every corner, and the DNL yield over 100 other seeds
+model-long: rtl
+	$(SIGNOFF) sim benches/design_runs.toml model_sine_long --corner tt,slow,fast -j 3 \
+		--out build/design/model_sine_long
+	$(SIGNOFF) sim signoff/sar_adc.toml model_dnl --corner slow --samples 100 --seed 2 -j 6 \
+		--out build/design/model_dnl_long
+
+# the datasheet's curves, from the run folders of the last `signoff run signoff/sar_adc.toml`
+plots:
+	$(PYTHON) doc/plots.py build/signoff/sar_adc/spec --out doc
 
 clean:
 	rm -rf build

@@ -3,21 +3,25 @@ Comparator offset against input common mode
 * input was decided wrongly at slow.
 .option num_threads=1 reltol=1e-5 vntol=1e-8
 
-* SUPPLY, BIAS AND REFERENCE
+* COMPARATOR, BIAS AND ARRAYS
+* In the converter's order, so that a seed draws the same mismatch here as in the converter.
+* Each side is driven through 1 kOhm onto its own capacitor array, whose bottom plates sit on vref.
+xdut vdd 0 top_p top_n connect clk ibias outp outn sar_comparator
+xbias vdd 0 ibias sar_bias
+xdac_p top_p vref vref vref vref vref vref vref vref vref vref sar_cdac
+xdac_n top_n vref vref vref vref vref vref vref vref vref vref sar_cdac
+
+* SUPPLY AND REFERENCE
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-xbias vdd 0 ibias sar_bias
 vref_source vref_in 0 {vref}
 rref vref_in vref 10
 
 * INPUTS
-* Each side is driven through 1 kOhm onto its own capacitor array, whose bottom plates sit on vref.
 vp_source inp_source 0 {vcm}
 vn_source inn_source 0 {vcm}
 rp inp_source top_p 1k
 rn inn_source top_n 1k
-xdac_p top_p vref vref vref vref vref vref vref vref vref vref sar_cdac
-xdac_n top_n vref vref vref vref vref vref vref vref vref vref sar_cdac
 
 * CLOCK AND CONNECT
 * Every decision is one transient: connect rises at 5 ns and the comparator clock 75 ns later,
@@ -31,8 +35,7 @@ vconnect_source connect_source 0 pulse(0 {vdd} 5n 1n 1n 600n 1u)
 rconnect connect_source connect_in 50
 xconnect_buffer connect_in 0 0 vdd vdd connect sky130_fd_sc_hd__buf_2
 
-* COMPARATOR AND ITS LOADS
-xdut vdd 0 top_p top_n connect clk ibias outp outn sar_comparator
+* COMPARATOR LOADS
 xload_p outp 0 0 vdd vdd outp_buffered sky130_fd_sc_hd__buf_2
 xload_n outn 0 0 vdd vdd outn_buffered sky130_fd_sc_hd__buf_2
 

@@ -104,17 +104,20 @@ foreach cm 0.25 0.6
   * INTEGRATION TIME
   * One decision at 1.2 mV, timed from clk to the leading latch output at half the supply.
   * The preamplifier outputs are averaged over that window to bias the latch replica.
+  * The higher of the two latch outputs is timed, so that a mismatch seed whose offset turns
+  * the decision round still gives a time.
   let vp = $cm + 0.0006
   let vn = $cm - 0.0006
   alter vp_source dc = $&vp
   alter vn_source dc = $&vn
   * A save list would also leave .noise nothing to save, so it is deleted after the transient.
-  save clk supply xdut.set xdut.diode_p xdut.diode_n
+  save clk supply xdut.set xdut.reset xdut.diode_p xdut.diode_n
   tran 0.02n 110n 70n
   delete all
   let half = v(supply)[0] / 2
   meas tran clock_edge when v(clk)=$&half rise=1
-  meas tran decision_edge when v(xdut.set)=$&half rise=1
+  let leading = v(xdut.set) * (v(xdut.set) ge v(xdut.reset)) + v(xdut.reset) * (v(xdut.reset) gt v(xdut.set))
+  meas tran decision_edge when leading=$&half rise=1
   let start = clock_edge
   let finish = decision_edge
   meas tran diode_p_mean avg v(xdut.diode_p) from=$&start to=$&finish

@@ -4,6 +4,14 @@
 .subckt sar_adc vdd vss vref inp inn clk rst_n
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
 
+* COMPARATOR, BIAS AND ARRAYS
+* Mismatch is drawn in instance order, so these come first: the model's block runs place the
+* same blocks first in the same order and draw the same values under the same seed.
+xcomp vdd vss top_p top_n connect comp_clk ibias comp_p comp_n sar_comparator
+xbias vdd vss ibias sar_bias
+xdac_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 vref sar_cdac
+xdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vref sar_cdac
+
 * CLOCK AND RESET INPUT BUFFERS
 xbuf_clk clk vss vss vdd vdd clk_int sky130_fd_sc_hd__buf_2
 xbuf_rst rst_n vss vss vdd vdd rst_int sky130_fd_sc_hd__buf_2
@@ -71,18 +79,12 @@ xgate clk_int comp_enable vss vss vdd vdd comp_clk sky130_fd_sc_hd__and2_1
 xsw_p vdd vss sample inp top_p sar_bootstrap
 xsw_n vdd vss sample inn top_n sar_bootstrap
 
-* CAPACITOR ARRAYS AND THEIR DRIVERS
-xdac_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 vref sar_cdac
-xdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vref sar_cdac
+* PLATE DRIVERS
 xdrv_p vss vref down_p8 down_p7 down_p6 down_p5 down_p4 down_p3 down_p2 down_p1 down_p0
 + bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 sar_plate_drivers
 xdrv_n vss vref down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1 down_n0
 + bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 sar_plate_drivers
 xdecap vref vss sar_vref_decap
-
-* COMPARATOR AND BIAS
-xcomp vdd vss top_p top_n connect comp_clk ibias comp_p comp_n sar_comparator
-xbias vdd vss ibias sar_bias
 
 * ESTIMATED WIRE LOADS
 * Dropped once the arrays are drawn. Top plates: about 100 um of met4 from the array to the

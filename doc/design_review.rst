@@ -29,7 +29,8 @@ First review
      - top_plate bench, a project goal of at most 4 %: cp_pct is 0.38 % at tt, 0.31 % at slow
        and 0.45 % at fast (the capacitor-low corner), from `signoff sim ... top_plate
        --corner tt,slow,fast`. converter_dc at ±0.65 V converts without clipping at all
-       three corners. The model's full-scale print comes with model_sine, not built yet.
+       three corners. model_sine prints the full scale measured from the steps, 1.3935, 1.3945
+       and 1.3921 V at tt, slow and fast, and sets its -0.5 dBFS sine from it.
    * - The pair's gate charge at the sampling instant depends on the input and returns to
        the top plates as 2 to 3 LSB of INL.
      - high
@@ -38,7 +39,8 @@ First review
      - converter_dc at tt with vd = 0, ±10 LSB, ±0.05, ±0.1, ±0.2 ... ±0.65 V in the CI run:
        code error 0.50 LSB after endpoint gain and offset removal. The codes at ±0.05 and
        ±0.1 V are 548, 475, 585 and 438, each the floor of what the measured 0.44 % gain
-       predicts, so no gate-charge bump shows. model_difference_lsb comes with the model.
+       predicts, so no gate-charge bump shows. The model, whose steps are taken at balance, agrees
+       with the transistors within 1 LSB on every input at every corner.
    * - With the pair's n-well on its source, the pair leaves saturation at 0.25 V common
        mode at the fast corner.
      - high
@@ -62,8 +64,9 @@ First review
        reset, and the post fails on any extra strobe because the number of codes must equal
        the number of planned inputs. bootstrap_stress showed the first track with empty boost
        capacitors 0.15 to 0.78 V short in the first cut (0.7 mV to 0.45 V after the changes of
-       the third table) and the next one settled. logic_reset and logic_bench
-       are not built yet.
+       the third table) and the next one settled. logic_reset finds sample low in reset and no
+       unknown output; logic_bench releases reset at eight clock phases and sees no valid in
+       any first conversion, and the planted fault that raises valid there gives 8 failures.
    * - CI time was undercounted, about 4.7 CPU-hours with unbounded runs.
      - medium
      - Every bench is bounded by count and timed once. Faults sit on short rows.
@@ -71,8 +74,8 @@ First review
    * - valid was defined both as a strobe on changed data and as a pulse in every conversion.
      - low
      - valid pulses in cycle 14 of every conversion.
-     - converter_dc repeats no code, so it does not show this. logic_bench with a repeated
-       code is not built yet.
+     - logic_bench repeats 40 inputs, and each repeat still pulses valid once, one clock
+       wide, with the same code (failures = 0).
 
 Second review
 -------------
@@ -99,7 +102,9 @@ Second review
      - high
      - The model must take its steps with the gates cut off and multiply Vos(vcm) and the
        comparator noise by the measured dilution of the same block run.
-     - Not built yet. The rule stands in the pending row of the model.
+     - benches/model_steps.sp takes the steps with connect low and the dilution from a second
+       hold with connect high in the same run (1.063, 1.052 and 1.083 at tt, slow and fast).
+       model_difference_lsb is 1 LSB at every corner and on the three mismatch seeds.
    * - A 20 us start-up bench ramps the supply in microseconds, and displacement current can
        start a beta multiplier whose start-up branch is dead.
      - high
@@ -176,9 +181,38 @@ comparator and the bias block drawn and extracted, unless the row says otherwise
      - A project row runs converter_dc at slow over 3 fixed mismatch seeds, within 3 LSB for
        every seed. A whole-converter run takes about 7 minutes of one core, which sets the
        count.
-     - converter_dc at slow with mismatch: code error 0.46, 0.85 and 0.62 LSB after endpoint
-       gain and offset removal, offset error 0.5, 1.5 and 2.5 LSB.
+     - converter_dc at slow with mismatch: code error 0.46, 0.85 and 0.46 LSB after endpoint
+       gain and offset removal, offset error 1.5, 1.5 and 0.5 LSB (the draw since the
+       comparator and arrays lead the netlist, see the last table).
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`,
 doc/crossings.md). They added two project rows: the pair headroom at fast with a 1.5 V
 supply (59.6 mV, held to at least 50 mV), and the switch stress at slow with 1.95 V.
+
+Review of the model stage
+-------------------------
+
+Building the model and its benches brought two more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 24 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - ngspice draws mismatch in instance order, so the model's block runs under a seed saw
+       another comparator and other capacitors than the converter_dc run under that seed.
+     - high
+     - The comparator, the bias block and the two arrays are the first instances of the top
+       level and of the offset bench, and the steps are measured on the whole converter.
+     - The offsets measured by the three mismatch runs of converter_dc equal those of the
+       offset rows' seeds 1 to 3, and model_difference_lsb is 1 LSB on each
+       (doc/failures/model-mismatch-draw-order.md).
+   * - The noise bench timed only the set output of the latch, which never rises when a
+       seed's offset exceeds its 1.2 mV input, and voided 10 of the 40 DNL seeds.
+     - medium
+     - The bench times the higher of the two latch outputs.
+     - model_dnl: 40 of 40 seeds give dnl_ok = 1. Without mismatch the noise figures are
+       unchanged (doc/failures/noise-integration-under-mismatch.md).

@@ -90,15 +90,16 @@ Trip shifts below 0.006 per mV are at the resolution of the run (about 2 uV of t
 
 The latch inputs move the trip by only 0.30 per mV, so the latch sees the input amplified about 3.3 times, more than twice the static gain of 1.39 to 1.46 at slow. This fits the preamplifier outputs integrating the pair's differential current during the kickback dip. The cancelling devices set how much charge each preamplifier output gets back when clk_b falls, so their mismatch acts as a differential step at the start of evaluation and counts almost as much as that of the latch inputs.
 
-On the extracted netlist (comparator and bias block drawn) three draws at slow gave:
+On the extracted netlist (comparator and bias block drawn) four draws at slow gave:
 
 | Draw | Seeds | Sigma at 0.25 V (mV) | Sigma at 0.6 V (mV) |
 |---|---|---|---|
-| The offset rows of `signoff run signoff/sar_adc.toml` | 30 | 1.49 | 1.56 |
+| The offset rows of `signoff run signoff/sar_adc.toml`, comparator first in the bench | 30 | 1.82 | 1.88 |
+| The same seeds with the bias block and the arrays ahead of the comparator | 30 | 1.49 | 1.56 |
 | `signoff sim signoff/sar_adc.toml comparator_offset --corner slow --samples 100 --seed 3` | 100 | 2.11 | 2.17 |
 | The offset rows' seeds with only the comparator drawn, the bias block still schematic | 30 | 2.38 | 2.46 |
 
-The seeds reach the devices in the order of the netlist, so drawing the bias block, which changed that order, gave the same 30 seeds another draw. The 100-seed figure, uncertain by about 7 %, is the one to use: about 2.1 mV at slow, 10 % above the schematic's prediction, against 3 mV. The offset rows' 30 seeds are a low draw, so the stretch rows print 2 mV as met while the 100 seeds show that it is not. The rise over the schematic was not separated into its causes. The extracted diode and latch nodes carry several times their estimated wiring (see Layout), which slows the decision from 4.5 to 7.2 ns at slow and likely lowers the gain that the latch sees during the dip.
+The seeds reach the devices in the order of the netlist, so drawing the bias block, which changed that order, gave the same 30 seeds another draw. So did putting the comparator first in the offset bench and in the converter, which lets the model's block runs see the converter's own comparator under each seed (doc/model.md). The 100-seed figure, uncertain by about 7 %, is the one to use: about 2.1 mV at slow, 10 % above the schematic's prediction, against 3 mV. The offset rows' 30 seeds are a low draw, so the stretch rows print 2 mV as met while the 100 seeds show that it is not. The rise over the schematic was not separated into its causes. The extracted diode and latch nodes carry several times their estimated wiring (see Layout), which slows the decision from 4.5 to 7.2 ns at slow and likely lowers the gain that the latch sees during the dip.
 
 In the layout the pair must match best (35 to 39 % of the variance), then the loads (22 to 23 %), the latch inputs (16 %), the cancelling devices (13 %) and the cross-coupled PMOS (10 to 11 %). The cross-coupled NMOS, the input switches, the clearing devices and the output inverters add under 1 % each. The nominal trip of the schematic is 8 uV at both common modes, so asymmetric wiring around these five pairs would show directly as a nominal offset in the extracted netlist.
 
@@ -167,13 +168,13 @@ signoff/comparator.toml signs the block off on its own, with the bias block (als
 
 ## Results
 
-Schematic columns are `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast` before the block was drawn: the offset, speed and headroom rows with the estimated wire loads, the noise and hysteresis rows after they had been dropped. Extracted columns are the same command with the comparator and the bias block drawn (`parasitics = "c"`). Offset statistics are over the offset rows' 30 fixed seeds; see Offset for a 100-seed draw at slow. The bias block supplies ibias throughout.
+Schematic columns are `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast` before the block was drawn: the offset, speed and headroom rows with the estimated wire loads, the noise and hysteresis rows after they had been dropped. Extracted columns are the same command with the comparator and the bias block drawn (`parasitics = "c"`). Offset statistics are over the offset rows' 30 fixed seeds (the extracted columns from `signoff run signoff/sar_adc.toml` with the comparator first in the bench); see Offset for a 100-seed draw at slow. The bias block supplies ibias throughout.
 
 | Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted | Limit |
 |---|---|---|---|---|---|---|---|
-| offset_low_cm_mv, sigma (mV) | 1.63 | 2.19 | 1.58 | 1.49 | 1.97 | 2.48 | 3 at slow |
-| offset_high_cm_mv, sigma (mV) | 1.67 | 2.31 | 1.63 | 1.56 | 2.00 | 2.54 | 3 at slow |
-| cm_shift_mv, largest of 30 (mV) | 0.146 | 0.305 | 0.134 | 0.183 | 0.146 | 0.244 | 1 |
+| offset_low_cm_mv, sigma (mV) | 1.63 | 1.88 | 1.58 | 1.82 | 1.97 | 1.86 | 3 at slow |
+| offset_high_cm_mv, sigma (mV) | 1.67 | 1.95 | 1.63 | 1.88 | 2.00 | 1.88 | 3 at slow |
+| cm_shift_mv, largest of 30 (mV) | 0.146 | 0.220 | 0.134 | 0.232 | 0.146 | 0.171 | 1 |
 | decision_ns (ns) | 2.63 | 3.67 | 4.49 | 7.20 | 2.34 | 3.05 | 30 at slow |
 | hysteresis_mv (mV) | 0.040 | 0.034 | 0.018 | 0.008 | 0.086 | 0.060 | 0.14 (our bound) |
 | tail_margin_mv (mV) | 486 | 485 | 159 | 159 | 706 | 706 | 100 at slow |

@@ -1,0 +1,89 @@
+# Real-number model
+
+model/sar_adc_model.sv is the converter in real-number SystemVerilog around the synthesised logic. It instantiates rtl/sar_logic.sv unchanged and replaces the analog blocks by three equations, whose parameters come from block runs of the transistor netlists at the same corner and mismatch seed. Icarus runs it. Three command benches use it: converter_dc compares its codes with the transistors', model_sine gives the SNDR, and model_dnl gives the DNL yield.
+
+## Equations
+
+At the falling edge of sample each top plate holds its input plus kT/C noise:
+
+    held_p = vinp + sqrt(kT / Ca) * x,   held_n = vinn + sqrt(kT / Ca) * y
+
+While the logic holds down_p[i] high, group i of side p is on vss and its top plate has fallen by that group's measured step:
+
+    top_p = held_p - sum_i down_p[i] * step_p[i]
+
+At each rising clock edge while comp_enable is high, the comparator decides
+
+    comp_p = [ top_p - top_n - D * (Vos(vcm) + noise * z) > 0 ],   vcm = (top_p + top_n) / 2
+
+and holds the result until the next decision, like the SR latch. x, y and z are unit Gaussian draws from a seeded generator. Vos is linear between the offsets at 0.25, 0.35, 0.45 and 0.6 V common mode and flat beyond them.
+
+The steps are measured with the comparator gates cut off, as they are while sample is high. The gates join the plates only after sampling, so the differential signal and every later step are shrunk alike by (Ca + Cp)/(Ca + Cp + Cg). The model keeps the undiluted plate voltages and moves the dilution to the comparator side instead, where the gate-referred offset and noise count D = (Ca + Cp + Cg)/(Ca + Cp) times. Mixing a diluted step with an undiluted sample would put the full scale 39 LSB away at 0.5 V.
+
+## Parameters and their block runs
+
+| Parameter | Block run | How it is measured |
+|---|---|---|
+| step_p_0 to 8, step_n_0 to 8 | benches/model_steps.sp | the whole converter with a sequencer in the logic's place (benches/model_steps_sequencer.sv): track, hold with connect low, then every group down in turn on both sides, each step read 10 ns before the next edge |
+| dilution | benches/model_steps.sp | second hold with connect high, group 8 of side p down alone: the step with the gates cut off over the differential step with them connected |
+| offset_cm025 to offset_cm060 | benches/comparator_offset.sp | bisection of the trip point in 12 decisions at each common mode |
+| noise_rms | benches/noise.sp | comparator_mv and latch_mv at the gates, root sum of squares, .noise estimate |
+| array_c | benches/noise.sp | Ca of one side from an AC run; Cp (about 0.5 %) is left out, so kT/C is overstated by that much |
+| temperature | the corner | from signoff |
+
+Each model bench first runs the three decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at its own corner and seed, in its own run folder, and writes model_parameters.txt there. Nothing is cached or shared between runs. sarmeas/model.py then compiles the model with Icarus and runs model/model_bench.sv, which converts a list of inputs (one line a conversion) and writes one code a line. Each bench prints the main parameters beside its figures (model_step8_mv, model_step0_mv, model_offset_low_cm_mv, model_offset_high_cm_mv, model_dilution, model_noise_mv, model_array_pf).
+
+### Mismatch follows instance order
+
+ngspice draws the kit's mismatch parameters as it expands the netlist, one instance after another from one seeded generator. A three-capacitor deck showed it: adding one capacitor ahead of two others changed their values, adding it behind them did not. The comparator, the bias block and both arrays are therefore the first four instances of cells/sar_adc.sp and of benches/comparator_offset.sp, and benches/model_steps.sp holds the whole converter. Under one seed the model's block runs then see exactly the comparator and capacitors of the converter_dc run. In the CI run at slow, seed 2 (offset -1.64 mV) puts the transistors' code at 0 V at 513, one above the nominal 512, and the model gives 513 as well.
+
+## Benches
+
+| Bench | Runs | Inputs | Prints |
+|---|---|---|---|
+| converter_dc | tt, slow, fast, slow at 1.4 V, 3 mismatch seeds at slow | the 17 DC inputs of the transistor run | model_difference_lsb, the largest code difference to the transistors |
+| model_sine | tt, slow, fast | 4096 conversions of a coherent sine, 67 cycles, -0.5 dB of the full scale measured from that corner's steps | sndr_db, enob, sfdr_db, full_scale_v, amplitude_v |
+| model_dnl | 40 mismatch seeds at slow | a ramp of 36000 conversions from 2 % below to 2 % above full scale, about 34 hits a code | dnl_ok, dnl_max_lsb, inl_max_lsb, missing_codes |
+
+The full scale is 1024 times the smallest step, taken from every step: the sum of steps 0 to 8 plus step 0, on both sides. The spectrum (sarmeas/spectrum.py) needs no window because the record is coherent. It fails on a missing or truncated record and on a record that leaks. The ramp histogram (sarmeas/histogram.py) leaves the end codes out, removes the straight line through the INL's ends, and fails below 32 hits a code.
+
+## Results
+
+Figures from the model come from `signoff run signoff/sar_adc.toml`, with the comparator and bias block extracted and the other blocks schematic.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| model_difference_lsb on the 17 DC inputs | 1 | 1 | 1 | 1 |
+| Same, slow at 1.4 V | | 1 | | |
+| Same, 3 mismatch seeds at slow | | 1, 1, 1 | | 1 |
+| sndr_db, 4096 points | 60.27 | 60.46 | 59.62 | 58 |
+| enob | 9.72 | 9.75 | 9.61 | |
+| sfdr_db | 82.9 | 83.1 | 84.5 | |
+| full_scale_v from the steps | 1.3935 | 1.3945 | 1.3921 | |
+| dnl_ok, 40 seeds at slow | | 40 of 40 | | 38 of 40 |
+| Worst dnl_max_lsb / inl_max_lsb of the 40 | | 0.39 / 0.31 | | |
+| model_step8_mv / model_step0_mv | 348.41 / 1.360 | 348.66 / 1.362 | 348.09 / 1.346 | |
+| model_dilution | 1.063 | 1.052 | 1.083 | |
+| model_noise_mv at the gates | 0.209 | 0.192 | 0.258 | |
+
+Every difference of 1 LSB lies at an input that sits on or within a fraction of an LSB of a code transition (0 V and ±10 LSB are exact transitions), where the model's noise draw decides. The three mismatch seeds carry comparator offsets of -1.95, -1.64 and -0.58 mV at 0.25 V, and the transistors' offset error of 1.5, 1.5 and 0.5 LSB shows in the model's codes as well. The SNDR is set by quantisation (0.395 mV rms) and the comparator noise multiplied by the dilution (0.20 to 0.28 mV), and the DNL by the MIM statistics of the low groups and the noise.
+
+The planted fault tests/faults/cdac_msb_group_one_unit_short.patch gives group 8 255 units in the generator. The measured steps carry it into the model and SNDR falls to 56.04, 56.12 and 55.79 dB at tt, slow and fast (SFDR 61.4 dB), so the sndr row fails.
+
+## Longer records
+
+`make model-long` runs two records that are too long for CI, both on the model with parameters from their own block runs.
+
+| Record | Command | Result |
+|---|---|---|
+| Sine of 16384 points, 269 cycles, -0.5 dBFS, tt / slow / fast | `signoff sim benches/design_runs.toml model_sine_long --corner tt,slow,fast` | SNDR 60.28 / 60.44 / 59.65 dB, ENOB 9.72 / 9.75 / 9.62, SFDR 86.6 / 86.1 / 86.0 dB |
+| DNL over 100 other seeds at slow (`--seed 2`) | `signoff sim signoff/sar_adc.toml model_dnl --corner slow --samples 100 --seed 2` | dnl_ok in 100 of 100 seeds; dnl_max_lsb 0.19 to 0.31, inl_max_lsb 0.17 to 0.32, no missing code; the comparator offsets of this draw have a sigma of 2.11 and 2.19 mV at 0.25 and 0.6 V |
+
+The first 100-seed DNL run lost 24 seeds to the noise bench (doc/failures/noise-integration-under-mismatch.md); the figures above are from the run after the fix. The long spectrum agrees with the 4096-point one within 0.03 dB, and its lower floor per bin shows no spur within 86 dB of the signal.
+
+## Limits
+
+- The steps are measured once, from the common mode, and held constant. Junction capacitance on the top plates varies with voltage, and the transistor codes carry that while the model does not.
+- The sampling switch is ideal in the model. Its charge injection and gain error stay in the transistor runs, and model_difference_lsb is the check on them.
+- The noise is an estimate from .noise at the corner, because ngspice devices are silent in transient.
+- kT/C noise uses Ca alone, so it is overstated by the share of Cp.
