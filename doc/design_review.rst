@@ -183,7 +183,7 @@ comparator and the bias block drawn and extracted, unless the row says otherwise
        count.
      - converter_dc at slow with mismatch: code error 0.46, 0.85 and 0.46 LSB after endpoint
        gain and offset removal, offset error 1.5, 1.5 and 0.5 LSB (the draw since the
-       comparator and arrays lead the netlist, see the last table).
+       comparator and arrays come first in the netlist, see the last table).
 
 The crossings of the specification's ranges were run once outside CI (`make crossings`,
 doc/crossings.md). They added two project rows: the pair headroom at fast with a 1.5 V

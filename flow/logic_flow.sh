@@ -41,7 +41,7 @@ reports=$(flow_variable REPORTS_DIR) || fail "no REPORTS_DIR"
 logs=$(flow_variable LOG_DIR) || fail "no LOG_DIR"
 
 # SIGN-OFF TIMING
-# Each corner is timed in a session of its own, with the constraints and derates as written.
+# Each corner is timed in an openroad run of its own, with the constraints and derates as written.
 for corner in slow fast; do
     lib_files=$(flow_variable "${corner^^}_LIB_FILES") || fail "no Liberty for corner $corner"
     if ! CORNER=$corner LIB_FILES=$lib_files ODB_FILE=$results/6_final.odb SPEF_FILE=$results/6_final.spef \

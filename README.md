@@ -68,7 +68,7 @@ The sampling switch exceeds 1.95 V by a few millivolts at the edges of sample, a
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone took CITIME minutes on 8 cores and ended SIGNOFF OPEN for signoff/sar_adc.toml (27 of 28 specification items met, the switch stress open) and SIGNOFF PASS for signoff/comparator.toml.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone took 28.9 minutes on 8 cores (1736 s) and ended SIGNOFF OPEN for signoff/sar_adc.toml (27 of 28 specification items met, the switch stress open) and SIGNOFF PASS for signoff/comparator.toml.
 
 ## Set-up
 

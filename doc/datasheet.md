@@ -76,7 +76,7 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | DNL below 1 LSB, 40 seeds at slow | | 40 of 40 | | | model, model_dnl, each seed's extracted comparator and capacitor draws |
 | Worst DNL, worst INL over the 40 seeds | | | 0.39, 0.31 | LSB | model, model_dnl |
 | Input-referred noise, comparator and sampling | 0.208 | 0.229 | 0.290 | mV rms | .noise estimate, extracted comparator, noise |
-| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds | 1.82 / 1.88 | 1.88 / 1.95 | 1.86 / 1.88 | mV | extracted, comparator_offset; the Min column is slow, the Max column fast |
+| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds | 1.82 / 1.88 | 1.88 / 1.95 | 1.88 / 1.95 | mV | extracted, comparator_offset; lowest at slow, highest at tt; 2.11 / 2.19 mV over 100 other seeds at slow |
 | Comparator offset change over 0.25 to 0.6 V, any seed | | 0.22 | 0.23 | mV | extracted, comparator_offset, 30 seeds a corner |
 | Comparator decision time at 1.2 mV | 3.05 | 3.67 | 7.20 | ns | extracted, comparator_speed |
 | Top-plate parasitics, share of the array | 0.40 | 0.48 | 0.57 | % | schematic with estimated wire loads, top_plate |
@@ -88,7 +88,7 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | Largest sampling-switch device voltage, 1.95 V supply | | | 1.966 | V | schematic, bootstrap_stress; open against 1.95 V |
 | Area, comparator / bias block | | 4051 / 2924 | | um2 | layout, signoff/comparator.toml |
 
-The figures come from `signoff run signoff/sar_adc.toml` as made by `.ci/run`, except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
+The figures come from `signoff run signoff/sar_adc.toml`, run in the checkout and again by `.ci/run` on a clean clone with the same figures, except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
 
 ## Curves
 
@@ -96,7 +96,7 @@ The script doc/plots.py draws these from the run folders of `signoff run signoff
 
 ![DC transfer and code error](datasheet_dc.png)
 
-DC transfer of the transistors at the three corners, and the code error against the endpoint line, with the model's codes on the same inputs (crosses). Transistors with the comparator extracted, model from the same runs' block parameters.
+DC transfer of the transistors at the three corners, and the code error against the endpoint line, with the model's codes on the same inputs (crosses). The transistors' codes are the same at all three corners, so the fast curve hides the others. Transistors with the comparator extracted, model from the same runs' block parameters.
 
 ![DNL and INL](datasheet_linearity.png)
 

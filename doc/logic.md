@@ -48,7 +48,7 @@ The planted fault tests/faults/logic_valid_on_first_conversion.patch raises vali
 
 ## Flow
 
-flow/logic_flow.sh runs the stock OpenROAD flow (flow/config.mk) on sky130hd, then times the routed block at each corner in its own OpenSTA session with a 5 % derate (flow/logic_timing.tcl), and reads the route and power reports (flow/logic_figures.py). There is no Liberty at the converter's own corners, so the nearer slower and faster views were taken: ss at 1.44 V and -40 C, and ff at 1.95 V and -40 C. The comparator decision is given 100 ns after the rising edge and every output leaves 100 ns to the plate drivers and the array before the next rising edge (flow/constraint.sdc).
+flow/logic_flow.sh runs the stock OpenROAD flow (flow/config.mk) on sky130hd, then times the routed block at each corner in an OpenROAD run of its own with a 5 % derate (flow/logic_timing.tcl), and reads the route and power reports (flow/logic_figures.py). There is no Liberty at the converter's own corners, so the nearer slower and faster views were taken: ss at 1.44 V and -40 C, and ff at 1.95 V and -40 C. The comparator decision is given 100 ns after the rising edge and every output leaves 100 ns to the plate drivers and the array before the next rising edge (flow/constraint.sdc).
 
 | Figure | Value | Limit |
 |---|---|---|
