@@ -5,12 +5,17 @@ module model_steps_sequencer (
     output logic [31:0] pins_out   // sample, connect, comp_enable, down_p, down_n, data, valid
 );
 
-    localparam integer FIRST_HOLD   = 7;   // gates cut off, one group down a cycle from cycle 8
-    localparam integer SECOND_TRACK = 18;
-    localparam integer SECOND_HOLD  = 21;  // gates connected, group 8 of side p down in cycle 23
+    // Each hold takes the groups from 8 down to 0, one a cycle, on alternate sides, as a
+    // conversion of a mid-scale input does, so that no top plate falls below 0.13 V.
+    localparam integer FIRST_HOLD     = 7;   // groups from cycle 8: even ones on p, odd ones on n
+    localparam integer CONNECT_CYCLE  = 17;  // gates connected, group 6 of side n down in cycle 19
+    localparam integer RELEASE_CYCLE  = 20;
+    localparam integer SECOND_TRACK   = 21;
+    localparam integer SECOND_HOLD    = 24;  // groups from cycle 25: even ones on n, odd ones on p
 
     logic       clk;
     integer     cycle = 0;
+    integer     group;
     logic       sample = 1'b0, connect = 1'b0;
     logic [8:0] down_p = 9'd0, down_n = 9'd0;
 
@@ -26,15 +31,22 @@ module model_steps_sequencer (
     // FALLING EDGES
     always @(negedge clk) begin
         if (cycle >= FIRST_HOLD + 1 && cycle <= FIRST_HOLD + 9) begin
-            down_p[FIRST_HOLD + 9 - cycle] <= 1'b1;
-            down_n[FIRST_HOLD + 9 - cycle] <= 1'b1;
+            group = FIRST_HOLD + 9 - cycle;
+            if (group % 2 == 0) down_p[group] <= 1'b1;
+            else                down_n[group] <= 1'b1;
+        end
+        if (cycle == CONNECT_CYCLE) connect <= 1'b1;
+        if (cycle == CONNECT_CYCLE + 2) down_n[6] <= 1'b1;
+        if (cycle == RELEASE_CYCLE) connect <= 1'b0;
+        if (cycle >= SECOND_HOLD + 1 && cycle <= SECOND_HOLD + 9) begin
+            group = SECOND_HOLD + 9 - cycle;
+            if (group % 2 == 0) down_n[group] <= 1'b1;
+            else                down_p[group] <= 1'b1;
         end
         if (sample) begin
             down_p <= 9'd0;
             down_n <= 9'd0;
         end
-        if (cycle == SECOND_HOLD) connect <= 1'b1;
-        if (cycle == SECOND_HOLD + 2) down_p[8] <= 1'b1;
     end
 
     assign pins_out = {sample, connect, 1'b0, down_p, down_n, 10'd0, 1'b0};

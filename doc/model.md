@@ -24,8 +24,8 @@ The steps are measured with the comparator gates cut off, as they are while samp
 
 | Parameter | Block run | How it is measured |
 |---|---|---|
-| step_p_0 to 8, step_n_0 to 8 | benches/model_steps.sp | the whole converter with a sequencer in the logic's place (benches/model_steps_sequencer.sv): track, hold with connect low, then every group down in turn on both sides, each step read 10 ns before the next edge |
-| dilution | benches/model_steps.sp | second hold with connect high, group 8 of side p down alone: the step with the gates cut off over the differential step with them connected |
+| step_p_0 to 8, step_n_0 to 8 | benches/model_steps.sp | the whole converter with a sequencer in the logic's place (benches/model_steps_sequencer.sv): two holds with connect low, each taking groups 8 to 0 down one a cycle on alternate sides (even groups on p in the first, on n in the second), each step read 10 ns before the next edge |
+| dilution | benches/model_steps.sp | after the first hold, connect high and group 6 of side n down alone: its step with the gates cut off over the differential step with them connected, at about 0.25 V common mode |
 | offset_cm025 to offset_cm060 | benches/comparator_offset.sp | bisection of the trip point in 12 decisions at each common mode |
 | noise_rms | benches/noise.sp | comparator_mv and latch_mv at the gates, root sum of squares, .noise estimate |
 | array_c | benches/noise.sp | Ca of one side from an AC run; Cp (about 0.5 %) is left out, so kT/C is overstated by that much |
