@@ -29,8 +29,8 @@ First review
      - top_plate bench, a project goal of at most 4 %: cp_pct is 0.38 % at tt, 0.31 % at slow
        and 0.45 % at fast (the capacitor-low corner), from `signoff sim ... top_plate
        --corner tt,slow,fast`. converter_dc at ±0.65 V converts without clipping at all
-       three corners. model_sine prints the full scale measured from the steps, 1.3935, 1.3945
-       and 1.3921 V at tt, slow and fast, and sets its -0.5 dBFS sine from it.
+       three corners. model_sine prints the full scale measured from the steps, 1.3936, 1.3946
+       and 1.3924 V at tt, slow and fast, and sets its -0.5 dBFS sine from it.
    * - The pair's gate charge at the sampling instant depends on the input and returns to
        the top plates as 2 to 3 LSB of INL.
      - high
@@ -103,7 +103,7 @@ Second review
      - The model must take its steps with the gates cut off and multiply Vos(vcm) and the
        comparator noise by the measured dilution of the same block run.
      - benches/model_steps.sp takes the steps with connect low and the dilution from a second
-       hold with connect high in the same run (1.063, 1.052 and 1.083 at tt, slow and fast).
+       hold with connect high in the same run (1.059, 1.049 and 1.086 at tt, slow and fast).
        model_difference_lsb is 1 LSB at every corner and on the three mismatch seeds.
    * - A 20 us start-up bench ramps the supply in microseconds, and displacement current can
        start a beta multiplier whose start-up branch is dead.

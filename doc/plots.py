@@ -2,7 +2,6 @@
 """Draws the datasheet's curves from the run folders of `signoff run signoff/sar_adc.toml`."""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -21,10 +20,10 @@ SIZE = (6.4, 3.2)
 
 
 def figure_value(log, name):
-    match = re.search(rf"^{name} = (\S+)$", Path(log).read_text(), re.MULTILINE)
-    if not match:
+    figures = model.figures_of(Path(log).read_text())
+    if name not in figures:
         raise ValueError(f"{log} prints no {name}")
-    return float(match.group(1))
+    return figures[name]
 
 
 def read_codes(folder):

@@ -35,9 +35,9 @@ The comparator and the bias block are drawn (layout/, `make layout`) and every b
 | Offset error of the endpoint fit (LSB) | converter_dc | transistors | 0 | 0 | 0 | reported |
 | Largest code difference, model against transistors (LSB) | converter_dc | model and transistors | 1 | 1 | 1 | 1 |
 | Same, 3 mismatch seeds at slow (LSB) | converter_dc | model and transistors | | 1 | | 1 |
-| SNDR of a -0.5 dBFS sine, 4096 points (dB) | model_sine | model | 60.27 | 60.46 | 59.62 | 58 |
-| ENOB / SFDR (bits / dB) | model_sine | model | 9.72 / 82.9 | 9.75 / 83.1 | 9.61 / 84.5 | reported |
-| Full scale measured from the steps (V) | model_sine | model | 1.3935 | 1.3945 | 1.3921 | reported |
+| SNDR of a -0.5 dBFS sine, 4096 points (dB) | model_sine | model | 60.30 | 60.46 | 59.71 | 58 |
+| ENOB / SFDR (bits / dB) | model_sine | model | 9.72 / 83.3 | 9.75 / 82.6 | 9.63 / 83.5 | reported |
+| Full scale measured from the steps (V) | model_sine | model | 1.3936 | 1.3946 | 1.3924 | reported |
 | DNL below 1 LSB, 40 seeds at slow (share) | model_dnl | model | | 1.00 | | 0.95 |
 | Worst DNL / INL of the 40 seeds (LSB) | model_dnl | model | | 0.39 / 0.31 | | reported |
 | Lowest top plate during conversion (mV) | converter_dc | transistors | 89.7 | 38.9 | 143.7 | above 0 |
@@ -68,7 +68,7 @@ The sampling switch exceeds 1.95 V by a few millivolts at the edges of sample, a
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone took 28.9 minutes on 8 cores (1736 s) and ended SIGNOFF OPEN for signoff/sar_adc.toml (27 of 28 specification items met, the switch stress open) and SIGNOFF PASS for signoff/comparator.toml.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone took 30.2 minutes on 8 cores (1812 s) and ended SIGNOFF OPEN for signoff/sar_adc.toml (27 of 28 specification items met, the switch stress open) and SIGNOFF PASS for signoff/comparator.toml.
 
 ## Set-up
 

@@ -64,15 +64,15 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 |---|---|---|---|---|---|
 | Resolution | | 10 | | bits | |
 | Conversion rate | | 200 | | kS/s | 16 cycles of a 3.2 MHz clock |
-| Full scale, differential, from the measured steps | 1.3921 | 1.3935 | 1.3945 | V | model, model_sine block runs |
+| Full scale, differential, from the measured steps | 1.3924 | 1.3936 | 1.3946 | V | model, model_sine block runs |
 | DC code error after endpoint gain and offset removal | | 0.50 | 0.50 | LSB | transistors, converter_dc, 17 inputs from -0.65 to 0.65 V |
 | Same, 3 mismatch seeds at slow | 0.46 | | 0.85 | LSB | transistors, converter_dc |
 | Gain error of the endpoint fit | | 0.44 | 0.44 | % | transistors, converter_dc (the top-plate parasitics) |
 | Offset error of the endpoint fit | | 0 | 0 | LSB | transistors, converter_dc; 0.5 to 1.5 LSB over the 3 mismatch seeds |
 | Code difference, model against transistors | | 1 | 1 | LSB | converter_dc, every corner and the 3 mismatch seeds |
-| SNDR, -0.5 dBFS sine at 3.27 kHz | 59.62 | 60.27 | 60.46 | dB | model, model_sine, 4096 points |
-| ENOB | 9.61 | 9.72 | 9.75 | bits | model, model_sine |
-| SFDR | 82.9 | 82.9 | 84.5 | dB | model, model_sine |
+| SNDR, -0.5 dBFS sine at 3.27 kHz | 59.71 | 60.30 | 60.46 | dB | model, model_sine, 4096 points |
+| ENOB | 9.63 | 9.72 | 9.75 | bits | model, model_sine |
+| SFDR | 82.6 | 83.3 | 83.5 | dB | model, model_sine |
 | DNL below 1 LSB, 40 seeds at slow | | 40 of 40 | | | model, model_dnl, each seed's extracted comparator and capacitor draws |
 | Worst DNL, worst INL over the 40 seeds | | | 0.39, 0.31 | LSB | model, model_dnl |
 | Input-referred noise, comparator and sampling | 0.208 | 0.229 | 0.290 | mV rms | .noise estimate, extracted comparator, noise |
@@ -88,7 +88,7 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | Largest sampling-switch device voltage, 1.95 V supply | | | 1.966 | V | schematic, bootstrap_stress; open against 1.95 V |
 | Area, comparator / bias block | | 4051 / 2924 | | um2 | layout, signoff/comparator.toml |
 
-The figures come from `signoff run signoff/sar_adc.toml`, run in the checkout and again by `.ci/run` on a clean clone with the same figures, except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
+The figures come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone, except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
 
 ## Curves
 
@@ -119,7 +119,7 @@ The comparator as drawn by layout/sar_comparator.py: common-centroid input pair 
 Monotonic switching was first shown with small custom capacitors and thin-oxide devices. Here it meets the kit's MIM capacitors, 1.8 V devices at up to 1.95 V, a 0.7 V reference rail and standard cells with high-threshold PMOS. These are the changes, with the reason for each.
 
 - **MIM units and their statistics.** The unit is a 2 um by 2 um cap_mim_m3_1, near the smallest that the kit's models and rules serve well, and about 9.2 fF at tt (7.5 fF at fast and 11.2 fF at slow, from the AC run of the noise bench). Monotonic switching needs only 512 units a side for 10 bits, so each array is 4.7 pF at tt and kT/C noise is 0.04 mV, far below the comparator's. Every unit is its own instance, because copies made with m share one mismatch draw, and the model_dnl seeds take their steps from those draws.
-- **Gates kept off the top plates while sampling.** The comparator pair is large for offset (145 um2 a device, about 0.37 pF of gate a side). On the top plates it would take 10 % of the array, shrink the full scale by as much, and return an input-dependent gate charge as INL. Input switches cut the gates off and short them together while sample is high, and join them to the plates after the switches open. The gates then dilute the held signal by 5 to 8 % (D = 1.05 to 1.08), the same for every step, so full scale keeps within 0.5 % of 1.4 V, and the dilution moves to the comparator's offset and noise in the model.
+- **Gates kept off the top plates while sampling.** The comparator pair is large for offset (145 um2 a device, about 0.37 pF of gate a side). On the top plates it would take 10 % of the array, shrink the full scale by as much, and return an input-dependent gate charge as INL. Input switches cut the gates off and short them together while sample is high, and join them to the plates after the switches open. The gates then dilute the held signal by 5 to 8 % (D = 1.05 to 1.09), the same for every step, so full scale keeps within 0.5 % of 1.4 V, and the dilution moves to the comparator's offset and noise in the model.
 - **1.8 V devices and a bootstrapped switch.** With inputs from 0.25 to 0.95 V and a 1.5 V supply, a plain nfet_01v8 switch leaves the top of the range with almost no overdrive. Each input is sampled by an nfet_01v8 whose gate a 200 fF MIM lifts to vin plus about 0.9 vdd. Every device is held to |Vgs|, |Vgd| and |Vds| of at most 1.95 V, with the boosted gate-to-body excepted while the channel is inverted. The kit cells driving sample overshoot their rail, so sample reaches the switch through 15 kOhm and 100 fF.
 - **Plate drivers on a 0.7 V rail.** The bottom plates swing between vss and vref, so their drivers run from vref. The kit inverters pull down well, but their pfet_01v8_hvt passes only nanoamps at a 0.7 V rail (3.5 nA at a 0.1 V drop at ss, 0 C), so a pfet_01v8_lvt beside each inverter pulls the plate back to vref. The 256-unit group takes an inv_4. While a large group switches, the top plate dips to within 39 mV of vss at slow; no junction is forward-biased.
 - **The comparator's common-mode range.** The top plates' common mode falls from 0.6 to about 0.25 V in every conversion, so an offset that moves with common mode becomes a code-dependent error. The preamplifier takes a pfet_01v8_lvt pair with its n-well on vdd, whose body effect keeps it in saturation at 0.25 V at the fast corner, and nfet_01v8_lvt diode loads. The offset moves by at most 0.23 mV over the range (90 seeds over the three corners). The offset is untrimmed, so the converter's offset is the comparator's.

@@ -49,26 +49,26 @@ The full scale is 1024 times the smallest step, taken from every step: the sum o
 
 ## Results
 
-Figures from the model come from `signoff run signoff/sar_adc.toml`, with the comparator and bias block extracted and the other blocks schematic.
+Figures from the model come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone, with the comparator and bias block extracted and the other blocks schematic.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | model_difference_lsb on the 17 DC inputs | 1 | 1 | 1 | 1 |
 | Same, slow at 1.4 V | | 1 | | |
 | Same, 3 mismatch seeds at slow | | 1, 1, 1 | | 1 |
-| sndr_db, 4096 points | 60.27 | 60.46 | 59.62 | 58 |
-| enob | 9.72 | 9.75 | 9.61 | |
-| sfdr_db | 82.9 | 83.1 | 84.5 | |
-| full_scale_v from the steps | 1.3935 | 1.3945 | 1.3921 | |
+| sndr_db, 4096 points | 60.30 | 60.46 | 59.71 | 58 |
+| enob | 9.72 | 9.75 | 9.63 | |
+| sfdr_db | 83.3 | 82.6 | 83.5 | |
+| full_scale_v from the steps | 1.3936 | 1.3946 | 1.3924 | |
 | dnl_ok, 40 seeds at slow | | 40 of 40 | | 38 of 40 |
 | Worst dnl_max_lsb / inl_max_lsb of the 40 | | 0.39 / 0.31 | | |
-| model_step8_mv / model_step0_mv | 348.41 / 1.360 | 348.66 / 1.362 | 348.09 / 1.346 | |
-| model_dilution | 1.063 | 1.052 | 1.083 | |
+| model_step8_mv / model_step0_mv | 348.41 / 1.361 | 348.66 / 1.362 | 348.09 / 1.360 | |
+| model_dilution | 1.059 | 1.049 | 1.086 | |
 | model_noise_mv at the gates | 0.209 | 0.192 | 0.258 | |
 
-Every difference of 1 LSB lies at an input that sits on or within a fraction of an LSB of a code transition (0 V and ±10 LSB are exact transitions), where the model's noise draw decides. The three mismatch seeds carry comparator offsets of -1.95, -1.64 and -0.58 mV at 0.25 V, and the transistors' offset error of 1.5, 1.5 and 0.5 LSB shows in the model's codes as well. The SNDR is set by quantisation (0.395 mV rms) and the comparator noise multiplied by the dilution (0.20 to 0.28 mV), and the DNL by the MIM statistics of the low groups and the noise.
+The printed figure sits at the limit, but not by a narrow margin. Without its noise draws the model gives every transistor code of every run once its input is moved by at most 0.20 LSB (fast), 0.05 LSB (mismatch seed 2) and under 0.01 LSB in the other runs, from a scratch script that repeats the model's search in Python over the printed codes and each run's model_parameters.txt. The 1-LSB differences are therefore those inputs that lie on or within that distance of a transition (0 V and ±10 LSB are exact transitions), where the noise draw decides, and a 2-LSB difference would need a model error of about 1 LSB. The three mismatch seeds carry comparator offsets of -1.95, -1.64 and -0.58 mV at 0.25 V, and the transistors' offset error of 1.5, 1.5 and 0.5 LSB shows in the model's codes as well. The SNDR is set by quantisation (0.395 mV rms) and the comparator noise multiplied by the dilution (0.20 to 0.28 mV), and the DNL by the MIM statistics of the low groups and the noise.
 
-The planted fault tests/faults/cdac_msb_group_one_unit_short.patch gives group 8 255 units in the generator. The measured steps carry it into the model and SNDR falls to 56.04, 56.12 and 55.79 dB at tt, slow and fast (SFDR 61.4 dB), so the sndr row fails.
+The planted fault tests/faults/cdac_msb_group_one_unit_short.patch gives group 8 255 units in the generator. The measured steps carry it into the model and SNDR falls to 55.88, 55.95 and 55.60 dB at tt, slow and fast (SFDR 61.2 dB), so the sndr row fails.
 
 ## Longer records
 
@@ -76,10 +76,10 @@ The planted fault tests/faults/cdac_msb_group_one_unit_short.patch gives group 8
 
 | Record | Command | Result |
 |---|---|---|
-| Sine of 16384 points, 269 cycles, -0.5 dBFS, tt / slow / fast | `signoff sim benches/design_runs.toml model_sine_long --corner tt,slow,fast` | SNDR 60.28 / 60.44 / 59.65 dB, ENOB 9.72 / 9.75 / 9.62, SFDR 86.6 / 86.1 / 86.0 dB |
-| DNL over 100 other seeds at slow (`--seed 2`) | `signoff sim signoff/sar_adc.toml model_dnl --corner slow --samples 100 --seed 2` | dnl_ok in 100 of 100 seeds; dnl_max_lsb 0.19 to 0.31, inl_max_lsb 0.17 to 0.32, no missing code; the comparator offsets of this draw have a sigma of 2.11 and 2.19 mV at 0.25 and 0.6 V |
+| Sine of 16384 points, 269 cycles, -0.5 dBFS, tt / slow / fast | `signoff sim benches/design_runs.toml model_sine_long --corner tt,slow,fast` | SNDR 60.28 / 60.45 / 59.69 dB, ENOB 9.72 / 9.75 / 9.62, SFDR 86.4 / 85.7 / 88.2 dB |
+| DNL over 100 other seeds at slow (`--seed 2`) | `signoff sim signoff/sar_adc.toml model_dnl --corner slow --samples 100 --seed 2` | dnl_ok in 100 of 100 seeds; dnl_max_lsb 0.19 to 0.36, inl_max_lsb 0.16 to 0.33, no missing code; the comparator offsets of this draw have a sigma of 2.11 and 2.19 mV at 0.25 and 0.6 V |
 
-The first 100-seed DNL run lost 24 seeds to the noise bench (doc/failures/noise-integration-under-mismatch.md); the figures above are from the run after the fix. The long spectrum agrees with the 4096-point one within 0.03 dB, and its lower floor per bin shows no spur within 86 dB of the signal.
+Both were run after the last change to the steps deck. An earlier 100-seed DNL run lost 24 seeds to the noise bench (doc/failures/noise-integration-under-mismatch.md). The long spectrum agrees with the 4096-point one within 0.02 dB, and its lower floor per bin shows no spur within 85 dB of the signal.
 
 ## Limits
 
@@ -87,3 +87,4 @@ The first 100-seed DNL run lost 24 seeds to the noise bench (doc/failures/noise-
 - The sampling switch is ideal in the model. Its charge injection and gain error stay in the transistor runs, and model_difference_lsb is the check on them.
 - The noise is an estimate from .noise at the corner, because ngspice devices are silent in transient.
 - kT/C noise uses Ca alone, so it is overstated by the share of Cp.
+- The dilution is measured once, at about 0.25 V common mode with the latch in reset, and held for every decision. It scales only the offset and the noise, so a few per cent of change across common mode moves a decision by a few microvolts.
