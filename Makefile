@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 VVP := build/rtl/sar_logic.vvp
 
-.PHONY: all rtl layout generated converter test pytest signoff offset-sensitivity crossings model-long \
+.PHONY: all rtl layout floorplan generated converter test pytest signoff offset-sensitivity crossings model-long \
 	plots clean
 
 all: converter
@@ -18,18 +18,33 @@ $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
 
-# comparator and bias layouts, drawn by script into build/gds
-layout:
-	$(KLAYOUT_PYTHON) layout/sar_comparator.py
-	$(KLAYOUT_PYTHON) layout/sar_bias.py
+# every leaf block, drawn by script into build/gds
+LAYOUT_SCRIPTS := $(wildcard layout/sar_*.py)
+GDS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/shapes.py
+	$(KLAYOUT_PYTHON) $<
+
+# outside CI: the blocks' outlines where the top level places them, and the top-level wire lengths
+floorplan: layout
+	$(KLAYOUT_PYTHON) layout/floorplan.py doc/floorplan.png
+
+STIMULUS := benches/stimulus/converter_dc.inc benches/stimulus/converter_sine.inc
+
+cells/sar_cdac.sp: cells/gen_cdac.py
+	$(PYTHON) cells/gen_cdac.py
+
+$(STIMULUS) &: sarmeas/stimulus.py
+	$(PYTHON) -m sarmeas.stimulus benches/stimulus
 
 generated:
 	$(PYTHON) cells/gen_cdac.py
 	$(PYTHON) -m sarmeas.stimulus benches/stimulus
 
-# typical-corner conversion of DC inputs and of the slow sine
-converter: rtl
-	$(SIGNOFF) sim signoff/sar_adc.toml converter_dc converter_sine --corner tt
+# typical-corner conversion of DC inputs and of the slow sine, at the corner's own supply
+converter: rtl layout cells/sar_cdac.sp $(STIMULUS)
+	$(SIGNOFF) sim signoff/sar_adc.toml converter_dc converter_sine --corner tt --samples 0 -j 2
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -87,28 +87,30 @@ xdrv_n vss vref down_n8 down_n7 down_n6 down_n5 down_n4 down_n3 down_n2 down_n1 
 xdecap vref vss sar_vref_decap
 
 * ESTIMATED WIRE LOADS
-* Dropped once the arrays are drawn. Top plates: about 100 um of met4 from the array to the
-* switch and the comparator. Bottom plates: met3 under each group to substrate, about 4 % of
-* the group at 0.1 fF/um2 against the MIM's 2 fF/um2 over the same area.
-cw_top_p top_p vss 15f
-cw_top_n top_n vss 15f
-cw_bot_p8 bot_p8 vss 95f
-cw_bot_p7 bot_p7 vss 48f
-cw_bot_p6 bot_p6 vss 24f
-cw_bot_p5 bot_p5 vss 12f
-cw_bot_p4 bot_p4 vss 6f
-cw_bot_p3 bot_p3 vss 3f
-cw_bot_p2 bot_p2 vss 2f
-cw_bot_p1 bot_p1 vss 1f
-cw_bot_p0 bot_p0 vss 1f
-cw_bot_n8 bot_n8 vss 95f
-cw_bot_n7 bot_n7 vss 48f
-cw_bot_n6 bot_n6 vss 24f
-cw_bot_n5 bot_n5 vss 12f
-cw_bot_n4 bot_n4 vss 6f
-cw_bot_n3 bot_n3 vss 3f
-cw_bot_n2 bot_n2 vss 2f
-cw_bot_n1 bot_n1 vss 1f
-cw_bot_n0 bot_n0 vss 1f
+* Top-level wires only, since every leaf block is extracted with its own wiring. Lengths come from
+* layout/floorplan.py (`make floorplan`), which places the drawn blocks as the top level would:
+* 121 um of 0.5 um met4 from each array's top-plate pin to its switch and to the comparator input,
+* and 2.7 to 5.9 um of 0.3 um met2 from each driver output to its array's bus, at Magic's sky130A
+* coefficients of 77.6 and 80.8 aF/um to substrate.
+cw_top_p top_p vss 9.4f
+cw_top_n top_n vss 9.4f
+cw_bot_p8 bot_p8 vss 0.47f
+cw_bot_p7 bot_p7 vss 0.44f
+cw_bot_p6 bot_p6 vss 0.41f
+cw_bot_p5 bot_p5 vss 0.38f
+cw_bot_p4 bot_p4 vss 0.34f
+cw_bot_p3 bot_p3 vss 0.31f
+cw_bot_p2 bot_p2 vss 0.28f
+cw_bot_p1 bot_p1 vss 0.25f
+cw_bot_p0 bot_p0 vss 0.21f
+cw_bot_n8 bot_n8 vss 0.47f
+cw_bot_n7 bot_n7 vss 0.44f
+cw_bot_n6 bot_n6 vss 0.41f
+cw_bot_n5 bot_n5 vss 0.38f
+cw_bot_n4 bot_n4 vss 0.34f
+cw_bot_n3 bot_n3 vss 0.31f
+cw_bot_n2 bot_n2 vss 0.28f
+cw_bot_n1 bot_n1 vss 0.25f
+cw_bot_n0 bot_n0 vss 0.21f
 
 .ends sar_adc

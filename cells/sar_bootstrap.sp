@@ -22,7 +22,12 @@ xgate_on gate control top top sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.
 * The bottom plate follows vin through about 80 kOhm, slower than the top plate settles, so the gate
 * never runs more than the boost above the top plate while that recovers from the last conversion.
 xbottom_in in gate bottom_feed vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6 $ only feeds the resistor, so near minimum
-xbottom_resistor bottom_feed bottom vss sky130_fd_pr__res_high_po w=0.35 l=86 $ tau about 20 ns with the bottom plate load
+* 86 um in all, tau about 20 ns with the bottom plate load. It is drawn as four 21.5 um strips joined in
+* metal, so the schematic has the same four and carries their three extra contact heads.
+xbottom_resistor_1 bottom_feed bottom_resistor_1 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xbottom_resistor_2 bottom_resistor_1 bottom_resistor_2 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xbottom_resistor_3 bottom_resistor_2 bottom_resistor_3 vss sky130_fd_pr__res_high_po w=0.35 l=21.5
+xbottom_resistor_4 bottom_resistor_3 bottom vss sky130_fd_pr__res_high_po w=0.35 l=21.5
 
 * SAMPLE EDGES
 * The kit buffer that drives sample overshoots its rails by about 25 mV at each edge, and sub-nanosecond edges
@@ -48,12 +53,9 @@ xinverter_n sample_n sample_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 xinverter_p sample_n sample_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the NMOS width for equal edges
 
 * BOOSTED WELL
-xwell vss top sky130_fd_pr__model__parasitic__diode_pd2nw area=16 perim=16 $ one n-well of about 4 um by 4 um under xcharge and xgate_on
-
-* ESTIMATED WIRE LOADS (drop once the block is drawn)
-cwire_gate gate vss 2f
-cwire_top top vss 2f
-cwire_bottom bottom vss 4f $ with the boost capacitor's bottom plate to substrate
-cwire_control control vss 1f
+* The n-well of xcharge and xgate_on sits on top. Its junction to the substrate is no device that
+* Magic extracts, so a diode here stays unmatched in LVS. The extraction loads top with the well's
+* capacitance to vss instead (120 aF/um2 over its 17 um2, about 2 fF, area only), where the kit's pd2nw
+* diode for the same well gives about 8 fF at 1.95 V, mostly sidewall.
 
 .ends sar_bootstrap

@@ -20,6 +20,7 @@ xdn0 d0 vss vss vref vref b0 sky130_fd_sc_hd__inv_1
 * PULL-UP, LVT PMOS TO VREF
 * Width halves with the group so every plate returns with about the same time constant;
 * 16 units and below sit at the 1 um floor, where they are faster still.
+* The layout draws 32 units and up as 2 um fingers (8, 4, 2 and 1), which LVS merges back into these devices.
 xup8 b8 d8 vref vref sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xup7 b7 d7 vref vref sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xup6 b6 d6 vref vref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1,13 +1,13 @@
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(ROOT, "build", "gds", "sar_comparator.gds")
-png = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "doc", "comparator_layout.png")
-width = int(sys.argv[2]) if len(sys.argv) > 2 else 800
+cell = sys.argv[1] if len(sys.argv) > 1 else "sar_comparator"
+gds = os.path.join(ROOT, "build", "gds", cell + ".gds")
+png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(ROOT, "doc", cell.removeprefix("sar_") + "_layout.png")
+width = int(sys.argv[3]) if len(sys.argv) > 3 else 800
 
 view = lay.LayoutView()
 view.load_layout(gds)

@@ -9,9 +9,10 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
     "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
     "hvtp": (78, 44), "rpm": (86, 20), "poly_res": (66, 13),
-    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5),
+    "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 
 layout = db.Layout()

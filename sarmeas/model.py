@@ -21,6 +21,8 @@ SINE_CYCLES = 67
 SINE_LEVEL_DB = -0.5
 RAMP_CONVERSIONS = 36000
 RAMP_BEYOND = 0.02    # of full scale, past each end
+EDGE_STEP_LSB = 0.05
+EDGE_REACH_LSB = 2.0
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -145,6 +147,62 @@ def write_parameters(parameters, path):
             table.write(f"{name} {value:.9g}\n")
 
 
+def static_transitions(parameters):
+    """Input levels of the 1023 code transitions of the noiseless model with no offset.
+
+    Codes c - 1 and c share every decision above the lowest set bit m of c, and they part at the
+    decision of bit m, whose threshold is the sum of the steps that the decisions above it switched.
+    """
+    step_p = [parameters[f"step_p_{bit}"] for bit in range(9)]
+    step_n = [parameters[f"step_n_{bit}"] for bit in range(9)]
+    levels = np.empty(1023)
+    for code in range(1, 1024):
+        lowest = (code & -code).bit_length() - 1
+        level = 0.0
+        for position in range(9, lowest, -1):
+            if code >> position & 1:
+                level += step_p[position - 1]
+            else:
+                level -= step_n[position - 1]
+        levels[code - 1] = level
+    return levels
+
+
+def static_dnl(parameters):
+    """Largest DNL of the codes between the transitions, from the measured steps alone."""
+    widths = np.diff(static_transitions(parameters))
+    if np.any(widths <= 0):
+        raise SimulationError("the steps give a code of no width")
+    return float(np.max(np.abs(widths / widths.mean() - 1)))
+
+
+def noiseless(parameters):
+    """The same parameters with the comparator and kT/C noise taken out."""
+    quiet = dict(parameters)
+    quiet["noise_rms"] = 0.0
+    quiet["temperature"] = -273.15
+    return quiet
+
+
+def edge_shift(folder, parameters, common_mode, inputs, codes):
+    """Largest input shift, over the inputs, that the noiseless model needs to give each code.
+
+    Each input is searched outward in steps of EDGE_STEP_LSB; a code not reached within
+    EDGE_REACH_LSB counts as one step beyond it.
+    """
+    lsb = full_scale(parameters) / 1024
+    count = int(round(EDGE_REACH_LSB / EDGE_STEP_LSB))
+    shifts = [0.0] + [sign * step * EDGE_STEP_LSB for step in range(1, count + 1) for sign in (-1, 1)]
+    trials = [value + shift * lsb for value in inputs for shift in shifts]
+    trial_codes = run_model(folder, noiseless(parameters), common_mode, trials, "edge")
+    worst = 0.0
+    for index, code in enumerate(codes):
+        found = [abs(shift) for shift, trial in zip(shifts, trial_codes[index * len(shifts):])
+                 if trial == code]
+        worst = max(worst, found[0] if found else EDGE_REACH_LSB + EDGE_STEP_LSB)
+    return worst
+
+
 # MODEL RUN
 def run_model(folder, parameters, common_mode, differences, tag):
     """Converts each difference around the common mode and returns the model's codes."""
@@ -185,6 +243,8 @@ def converter_dc(folder, vdd):
     values["top_plate_min_mv"] = transistor["top_plate_min_mv"]
     values["model_difference_lsb"] = max(abs(int(code) - result.code)
                                          for code, result in zip(codes, results))
+    values["model_edge_lsb"] = edge_shift(folder, parameters, float(os.environ["SIGNOFF_VCM"]),
+                                          inputs, [result.code for result in results])
     return values, parameters
 
 
@@ -197,7 +257,8 @@ def sine(folder, length=SINE_LENGTH, cycles=SINE_CYCLES):
     codes = run_model(folder, parameters, float(os.environ["SIGNOFF_VCM"]), differences, "sine")
     result = spectrum.sine_figures(codes, cycles, length)
     values = {"sndr_db": result.sndr_db, "enob": result.enob, "sfdr_db": result.sfdr_db,
-              "full_scale_v": span, "amplitude_v": amplitude}
+              "full_scale_v": span, "amplitude_v": amplitude,
+              "dnl_static_lsb": static_dnl(parameters)}
     return values, parameters
 
 

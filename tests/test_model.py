@@ -55,3 +55,33 @@ def test_missing_parameter_fails(tmp_path):
     del parameters["dilution"]
     with pytest.raises(model.SimulationError):
         model.run_model(tmp_path, parameters, 0.6, [0.1], "missing")
+
+
+def test_static_transitions_of_binary_steps():
+    levels = model.static_transitions(binary_parameters())
+    lsb = VREF / 512
+    assert levels[511] == pytest.approx(0.0, abs=1e-12)
+    assert levels[512] == pytest.approx(lsb, rel=1e-9)
+    assert levels[0] == pytest.approx(-511 * lsb, rel=1e-9)
+    assert model.static_dnl(binary_parameters()) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("change", [0.5, -0.5])
+def test_static_dnl_of_a_wrong_msb_step(change):
+    # Codes 511 and 512 span 1 + change LSB and the mean width is 1 + change / 511 LSB.
+    parameters = binary_parameters()
+    lsb = VREF / 512
+    for side in "pn":
+        parameters[f"step_{side}_8"] += change * lsb
+    expected = abs((1 + change) / (1 + change / 511) - 1)
+    assert model.static_dnl(parameters) == pytest.approx(expected, rel=1e-6)
+
+
+def test_edge_shift_of_known_codes(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    # 0.1 V sits 0.14 LSB above the lower edge of code 585, so 586 needs 0.9 LSB more and 584
+    # is further than the search reaches.
+    parameters = binary_parameters()
+    assert model.edge_shift(tmp_path, parameters, 0.6, [0.1], [585]) == pytest.approx(0.0)
+    assert model.edge_shift(tmp_path, parameters, 0.6, [0.1, -0.1], [586, 438]) == pytest.approx(0.9)
+    assert model.edge_shift(tmp_path, parameters, 0.6, [0.1], [580]) == pytest.approx(2.05)

@@ -1,6 +1,6 @@
 # Bootstrapped sampling switch
 
-sar_bootstrap connects the converter input to the top plate of its CDAC while sample is high and isolates it while sample is low. The sampling device is a single nfet_01v8 whose gate is lifted to vin plus about 0.9 vdd in track by a 200 fF cap_mim_m3_1, so its on-resistance hardly depends on the input. Every terminal pair of every device stays within 0.1 mV of the supply in steady track and hold, and within 3.6 mV of it through the edges of sample. The block is not drawn yet, so every figure below comes from the schematic with estimated wire loads.
+sar_bootstrap connects the converter input to the top plate of its CDAC while sample is high and isolates it while sample is low. The sampling device is a single nfet_01v8 whose gate is lifted to vin plus about 0.9 vdd in track by a 200 fF cap_mim_m3_1, so its on-resistance hardly depends on the input. On the extracted layout at the fast corner every terminal pair of every device stays within 0.7 mV of the supply in steady track and hold, and within 9 mV of it through the edges of sample. The block is drawn (Layout). The sections from Stress rule to Other checks describe the schematic as it stood before the layout, with estimated wire loads, and Layout gives the drawn block against the present schematic.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -34,7 +34,7 @@ xbottom_load also keeps the floating boost pair near vss at the start of track. 
 
 The rule is |Vgs|, |Vgd| and |Vds| of every device at most 1.95 V in track and hold at a 1.95 V supply, edges included. Gate-to-body is excepted for every device whose gate is the boosted gate (xsample, xbottom_in and xfollow) while its channel is inverted, because the oxide then sees the gate-to-channel voltage, which lies between Vgs and Vgd, and those two are held by the rule. Their gate-to-body reaches vin + 0.9 vdd, 3.68 V in the fast run under Results (boosted_gate_body_max_v). Over steady track, while that gate is above vdd, it stays at least 1.56 V above every drain and source of the three devices at fast (boosted_overdrive_min_v, 0.70 V at slow), several threshold voltages, so the channels are strongly inverted. We keep these devices in the substrate rather than move their bodies onto the bottom plate, which would need an isolated p-well under each and would add its junction to the bottom plate. The drains on gate and the n-well on top are reverse-biased junctions of up to 3.7 V, well below the 11.7 V breakdown that the kit models for n+ to p-well.
 
-At fast the largest pair over the whole run is 1.9534 V (pair_max_v), against 2.019 V before the filter. What remains comes from the cell's own CMOS edges, read from the waveforms of a scratch copy of the bench at fast:
+On the schematic with estimated wire loads at fast, the largest pair over the whole run is 1.9534 V (pair_max_v), against 2.019 V before the filter. What remains comes from the cell's own CMOS edges, read from the waveforms of a scratch copy of the bench at fast:
 
 | Event | Pairs | Beyond the supply |
 |---|---|---|
@@ -57,7 +57,7 @@ A CMOS gate overshoots the rail it leaves by its gate-drain coupling times the s
 | xinput_load | cap_mim_m3_1 22 x 22 | about 1 pF on in |
 | xboost | cap_mim_m3_1 10 x 10 | about 200 fF, ten times the gate node, boost about 0.9 vdd |
 | xbottom_load | cap_mim_m3_1 10 x 10 | about 200 fF on bottom, sets the 20 ns time constant and damps kicks |
-| xbottom_resistor | res_high_po 0.35/86 | about 80 kOhm |
+| xbottom_resistor_1 to _4 | res_high_po 0.35/21.5 each, in series | about 80 kOhm, drawn as four strips |
 | xbottom_in | nfet_01v8 0.5/0.15 | feeds vin to bottom through the resistor |
 | xbottom_reset | nfet_01v8 1/0.15 | empties bottom about as fast as gate falls |
 | xcharge | pfet_01v8 0.42/0.15, well on top | recharges the boost capacitor in hold |
@@ -69,9 +69,8 @@ A CMOS gate overshoots the rail it leaves by its gate-drain coupling times the s
 | xrelease | pfet_01v8 0.5/0.15 | holds control at vdd in hold |
 | xdischarge | nfet_01v8 0.5/0.15 | empties gate into bottom |
 | xinverter_n, xinverter_p | nfet_01v8 0.42/0.15, pfet_01v8 0.84/0.15 | local sample_n |
-| xwell | pd2nw parasitic diode, 16 um2 | n-well of xcharge and xgate_on on top |
 
-The estimated wire loads (2 fF on gate and top, 4 fF on bottom, 1 fF on control) sit in their own section of the cell and are dropped once the block is drawn.
+The n-well of xcharge and xgate_on (17 um2, on top) has no device of its own in the schematic, because LVS cannot match its junction to the substrate. Magic extracts it as a capacitance from top to vss. The estimated wire loads that the schematic carried before the layout (2 fF on gate and top, 4 fF on bottom, 1 fF on control) and a pd2nw diode for the well are gone, since extraction now gives those loads.
 
 ## Testbench
 
@@ -81,11 +80,13 @@ bootstrap_stress runs at the corner's own supply through four conversions of 5 u
 - All supplies and sample come up together at time zero, so the first track runs with empty boost capacitors.
 - A fifth switch stays in hold while its out is ramped from 0.25 to 0.95 V in 1 us, which gives the capacitance the switch adds to the top plate.
 
-The bench prints, for every device, the largest |Vgs|, |Vgd| and |Vds| over all four instances in track and in hold (m_DEVICE_PAIR_max_track_v and _hold_v). Each window starts at an edge of the buffer input, so the edges are included. pair_max_v is the largest of them all over the whole run, power-up included, and is the figure judged against 1.95 V at fast. steady_pair_max_v leaves out the first 50 ns after each edge. boosted_gate_body_max_v is the largest gate-to-body voltage of xsample, xbottom_in and xfollow, and boosted_overdrive_min_v the smallest voltage from their gate to any of their drains and sources over steady track, from the second track on, while the gate is above vdd. settle_error_mv is the error at the end of the third track, droop_mv the change of the held value from 50 ns into the third hold over 3.4 us, with the input back at the opposite rail. One run takes 5 to 6 s of wall time at fast.
+The bench prints, for every device, the largest |Vgs|, |Vgd| and |Vds| over all four instances in track and in hold (m_DEVICE_PAIR_max_track_v and _hold_v). Each window starts at an edge of the buffer input, so the edges are included. pair_max_v is the largest of them all over the whole run, power-up included, and is the figure judged against 1.95 V at fast and at slow, both with a 1.95 V supply. steady_pair_max_v leaves out the first 50 ns after each edge. boosted_gate_body_max_v is the largest gate-to-body voltage of xsample, xbottom_in and xfollow, and boosted_overdrive_min_v the smallest voltage from their gate to any of their drains and sources over steady track, from the second track on, while the gate is above vdd. settle_error_mv is the error at the end of the third track, droop_mv the change of the held value from 50 ns into the third hold over 3.4 us, with the input back at the opposite rail. One run takes 5 to 6 s of wall time at fast.
 
-## Results (schematic)
+bootstrap_settling holds one switch with the same source, buffer and top-plate load, and gives the block's own row (signoff/sar_bootstrap.toml). The switch first holds for 0.5 us so that its boost capacitor charges, then tracks 0.25 V as a preset. Two tracks of 0.9375 us follow, to 0.95 V from a top plate at 0.25 V and back, and the input moves 20 ns into each hold. settling_lsb is the larger |v(out) - input source| just before the buffer input falls, in LSB of 1.367 mV, with error_high_mv and error_low_mv behind it. reach_high_ns and reach_low_ns give the time from the start of each track to 0.1 LSB.
 
-From `signoff sim signoff/sar_adc.toml bootstrap_stress --corner tt,slow,fast -j 2`. The last two columns add `--at vdd=1.4` at slow and `--at vdd=1.5` at fast.
+## Results (schematic with estimated wire loads)
+
+From `signoff sim signoff/sar_adc.toml bootstrap_stress --corner tt,slow,fast -j 2`, run on the schematic before the layout, with its estimated wire loads and well diode. The last two columns add `--at vdd=1.4` at slow and `--at vdd=1.5` at fast.
 
 | Figure | tt | slow | fast | slow, 1.4 V | fast, 1.5 V |
 |---|---|---|---|---|---|
@@ -107,7 +108,7 @@ Settling reaches 0.1 LSB (0.137 mV) 90 to 114 ns into track at fast and 144 to 2
 
 At slow the largest pair, 1.576 V at a 1.5 V supply, comes from the hold edge with vin at vdd, where gate lags the falling bottom plate by 0.15 V more than the boost (read from a scratch copy of the bench). It stays far below the 1.95 V limit.
 
-### Largest pairs at fast, 1.95 V (schematic)
+### Largest pairs at fast, 1.95 V (schematic with estimated wire loads)
 
 From the fast run above, in volts. Track, then hold.
 
@@ -126,13 +127,70 @@ From the fast run above, in volts. Track, then hold.
 | xinverter_n | 1.9508 | 1.9507 | 1.9530 | 1.9513 | 1.9512 | 1.9500 |
 | xinverter_p | 1.9504 | 1.9507 | 1.9500 | 1.9500 | 1.9512 | 1.9512 |
 
-### Other checks (schematic)
+### Other checks (schematic with estimated wire loads)
 
 - Mismatch, `signoff sim signoff/sar_adc.toml bootstrap_stress --corner fast --samples 10 -j 2`: pair_max_v 1.9534 to 1.9536 V, steady_pair_max_v at most 1.9501 V, droop_mv at most 0.048 mV, pedestal_mv 0.25 to 0.26 mV, settle_error_mv at most 0.007 mV, boosted_overdrive_min_v at least 1.55 V.
 - Pedestal against a DC input level, from a scratch deck with five switches sampled once and read 160 ns into hold: +0.02 to -0.11 mV at tt, -0.06 to -0.16 mV at slow and +0.17 to -0.04 mV at fast between 0.25 and 0.95 V. It is monotonic at tt and fast. At slow it runs -0.13, -0.16, -0.09, -0.06 and -0.06 mV from 0.25 to 0.95 V, so the two sides of a differential input differ by at most 0.11 mV. At full scale they differ by 0.13 mV at tt and 0.21 mV at fast, nearly in proportion to the input, which acts as a gain error. That deck is not part of the project.
 
+## Layout
+
+![sar_bootstrap layout](bootstrap_layout.png)
+
+layout/sar_bootstrap.py draws the cell in 36.4 um by 34.3 um, 1249 um2 against the 1500 um2 budget. PMOS devices lie along the bottom edge with their gates up, NMOS devices above them with their gates down, and a channel of met2 tracks runs between the rows. The four MIM capacitors lie over the devices on met3 and met4.
+
+- xboost sits at the lower right, directly over the n-well of xcharge and xgate_on. Its top plate drops from met4 straight onto the well's tap at the capacitor's lower edge, and its bottom plate leaves on the other side, where xbottom_load's top plate joins it.
+- xsample_load lies over the local inverter, xkick and xrelease, and xsample_resistor runs up the left edge beside them, with sample at its upper end.
+- xinput_load fills the upper left. in comes down the left edge from its plate, and out leaves at the right edge, so the input sits away from the boosted nodes.
+- xbottom_resistor lies under xinput_load as four 21.5 um strips joined in metal, with both ends at the right. The schematic carries the same four strips.
+- The gate track runs between two bottom tracks. sample_n has vdd and bottom beside it, and in keeps 1.2 um from its neighbours.
+
+| Net | Label |
+|---|---|
+| vdd, vss, sample | met1 |
+| in, out | met2, at the left and right edges |
+| gate, control, bottom, bottom_feed, sample_n, sample_slow | met2 tracks |
+| top | met1, the tap of the boosted well |
+
+KLayout and Magic DRC are clean and LVS matches (`signoff run signoff/sar_bootstrap.toml`). Magic extracts the boosted well as area capacitance only (120 aF/um2, about 2 fF). The kit's pd2nw diode for the same well gives about 8 fF at 1.95 V, mostly sidewall. Added to the extracted netlist in a scratch run at slow, it delays 0.1 LSB by 6 ns (181 to 187 ns) and leaves settling_lsb unchanged. On the schematic it lowers pair_max_v by 3 mV at slow with a 1.95 V supply, so the extraction errs slightly toward faster settling and higher stress.
+
+### Settling, schematic against extracted
+
+From `signoff sim signoff/sar_bootstrap.toml bootstrap_settling --corner tt,slow,fast -j 2`, with and without `--schematic`. The row limit is 0.1 LSB.
+
+| Figure | tt, schematic | tt, extracted | slow, schematic | slow, extracted | fast, schematic | fast, extracted |
+|---|---|---|---|---|---|---|
+| settling_lsb | 1.6e-5 | 1.7e-5 | 1.7e-5 | 1.7e-5 | 0.0018 | 0.0019 |
+| error_high_mv | 1.6e-5 | 1.5e-5 | 2.3e-5 | 2.3e-5 | 0.00048 | 0.00057 |
+| error_low_mv | 2.2e-5 | 2.3e-5 | 5.5e-6 | 5.5e-6 | 0.0025 | 0.0026 |
+| reach_high_ns | 112 | 128 | 155 | 181 | 91 | 104 |
+| reach_low_ns | 89 | 92 | 127 | 138 | 75 | 77 |
+
+The error at the end of track is static (junction leakage through the 1 kOhm source), since every track reaches 0.1 LSB within 190 ns. The extracted gate and top wiring lowers the boost from 1.88 V to 1.82 V at slow with a 1.95 V supply, which accounts for the later settling.
+
+### Stress, schematic against extracted
+
+From `signoff sim signoff/sar_bootstrap.toml bootstrap_stress --corner fast,slow --at vdd=1.95 -j 2`, with and without `--schematic`, and the same at each corner's own supply. The schematic has neither wire loads nor the well diode.
+
+| Figure | fast 1.95 V, schematic | fast 1.95 V, extracted | slow 1.95 V, schematic | slow 1.95 V, extracted | tt, extracted | slow 1.5 V, extracted |
+|---|---|---|---|---|---|---|
+| pair_max_v | 1.9626 | 1.9590 | 1.9771 | 1.9810 | 1.8241 | 1.6306 |
+| steady_pair_max_v | 1.9501 | 1.9507 | 1.9757 | 1.9549 | 1.8026 | 1.5047 |
+| boosted_gate_body_max_v | 3.79 | 3.65 | 3.82 | 3.71 | 3.40 | 2.86 |
+| boosted_overdrive_min_v | 1.68 | 1.43 | 1.41 | 1.03 | 1.14 | 0.50 |
+| settle_error_mv | 0.0053 | 0.0088 | 0.00005 | 0.00004 | 0.00017 | 0.00004 |
+| droop_mv | 0.027 | 0.027 | 0.0063 | 0.0063 | 0.0066 | 0.0048 |
+| pedestal_mv | 0.26 | 0.55 | 0.15 | 0.42 | 0.41 | 0.25 |
+| vdd_current_ua | 0.032 | 0.044 | 0.014 | 0.026 | 0.024 | 0.021 |
+| out_capacitance_ff | 3.19 | 5.93 | 3.62 | 6.83 | 6.38 | 6.55 |
+
+The largest pair at slow with a 1.95 V supply, 1.9810 V, is gate to bottom (Vgs of xfollow, Vds of xdischarge) at the hold edge with vin at vdd. bottom falls through xbottom_reset, but xdischarge, whose gate is control at vdd, conducts only once bottom has fallen, so gate lags. The pair is above 1.95 V from 4.3 to 4.7 ns after the buffer input falls, and reaches 1.9585 V for an input at 0.95 V. The same edge gives 1.6306 V at slow with its own 1.5 V supply. With the gate track beside control and vdd, as first drawn, it reached 2.0099 V.
+
+The largest steady pair (more than 50 ns from an edge) at slow with a 1.95 V supply, read from the waveforms of a scratch copy of the bench, is Vgs and Vgd of xkick and Vgd and Vds of xrelease, for an input at 0 V with the top plate already at 0 (the second track). At the start of track the gate takes its charge from the boost capacitor and pulls the floating bottom plate to -31 mV, 4 ns into track. bottom, and control through xkick, then return to vin through xbottom_in and xbottom_resistor with a time constant of about 29 ns, while sample_slow sits at vdd. The pair is 1.9633 V 20 ns into track, 1.9549 V at 50 ns, 1.9509 V at 100 ns and 1.9500 V at 200 ns. It needs an input at vss, so it does not occur within the 0.25 to 0.95 V input range. On the schematic the steady maximum is gate to in of xsample and xbottom_in instead (1.9757 V at 50 ns and 1.9771 V at 49 ns, above 1.95 V from 39 to 64 ns into track, input at 0 V with the top plate falling from vdd), where the discharging top plate lifts in to 0.31 V through the 1 kOhm source and bottom follows it back with a lag. The schematic with estimated wire loads gave the same pair at 1.9561 V. On the layout the lower boost keeps it at 1.895 V.
+
+The pedestal grows from 0.10 to 0.26 mV on the schematic to 0.25 to 0.55 mV extracted. At fast it runs from +0.46 mV for a sample at 0 V to -0.55 mV at vdd, and from -0.09 to -0.13 mV at 0.95 V. out couples 0.4 fF to bottom and 0.3 fF to sample_n, and the slower gate edge shifts the balance between xsample and xcompensation. With sample_n beside in, as first drawn, the pedestal reached 0.90 mV at fast.
+
 ## Limits
 
-- pair_max_v exceeds 1.95 V by up to 3.6 mV for under a nanosecond at the edges of sample, and steady_pair_max_v by 0.1 mV, as set out under the stress rule.
+- On the extracted layout pair_max_v exceeds 1.95 V by 9 mV at fast and by 31 mV at slow with a 1.95 V supply, for under a nanosecond at the edges of sample, and steady_pair_max_v by 0.7 mV and 4.9 mV, the latter only for an input at vss (Layout).
 - The first track after power-up with empty boost capacitors does not settle at tt and slow (first_track_error_mv up to 0.45 V). The next conversion samples correctly (recovery_error_mv), and the converter holds the switch in hold during reset, so the capacitors are normally charged before the first track.
 - Each conversion draws about 200 fF times vin from the input through xbottom_in, besides the charge of the array.
