@@ -42,9 +42,10 @@ generated:
 	$(PYTHON) cells/gen_cdac.py
 	$(PYTHON) -m sarmeas.stimulus benches/stimulus
 
-# typical-corner conversion of DC inputs and of the slow sine, at the corner's own supply
+# typical-corner conversion of DC inputs and of the slow sine. --at keeps the typical 1.8 V, or the
+# 1.4 V row of converter_dc would add a run at tt, and --samples 0 leaves the mismatch seeds out.
 converter: rtl layout cells/sar_cdac.sp $(STIMULUS)
-	$(SIGNOFF) sim signoff/sar_adc.toml converter_dc converter_sine --corner tt --samples 0 -j 2
+	$(SIGNOFF) sim signoff/sar_adc.toml converter_dc converter_sine --corner tt --samples 0 --at vdd=1.8 -j 2
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -36,7 +36,9 @@ xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
 
 * At the default reltol of 1e-3 the codes at +-0.5 V came out one LSB away from those at
 * 1e-4, because the comparator sees a fraction of a millivolt near a transition.
-.option reltol=1e-4
+* KLU solves the whole converter about a quarter faster than Sparse. The top-plate steps of
+* benches/model_steps.sp came out the same to 0.1 uV with either at tt.
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1

@@ -39,7 +39,8 @@ TRACK_ORDER = {6: ["vref", "b1", "b8", "b7", "b6", "b5", "b4", "b3", "b2", "b0"]
 # Quads come in pairs that are point-symmetric about the array's centre. b0 and the terminating
 # unit take the two quads at the centre and b1 and b2 the next ones, each unit in the slot nearest
 # the centre. The remaining pairs are dealt out by radius in a ruler sequence, so every group
-# spreads evenly from the centre to the edge.
+# spreads evenly from the centre to the edge. Within a radius they are taken anticlockwise from
+# straight below the centre, the start that gave the most even extracted wiring of the groups.
 def mirror(quad):
     column, row = quad
     return COLUMNS - 1 - column, ROWS - 1 - row
@@ -54,7 +55,8 @@ quads = {
 half = [(column, row) for row in range(ROWS) for column in range(COLUMNS)
         if (row < centre_row or (row == centre_row and column < centre_column)) and (column, row) not in quads]
 half.sort(key=lambda quad: (math.hypot(quad[0] - centre_column, quad[1] - centre_row),
-                            math.atan2(quad[1] - centre_row, quad[0] - centre_column)))
+                            (math.atan2(quad[1] - centre_row, quad[0] - centre_column) + math.pi / 2)
+                            % (2 * math.pi)))
 for index, quad in enumerate(half, start=1):
     trailing = (index & -index).bit_length() - 1
     net = "b%d" % (8 - trailing)
@@ -166,7 +168,7 @@ for y in unit_rows:
         elif low and high:
             rect("met4", a_edge - 0.01, y + UNIT / 2 - STRAP / 2, b + 0.01, y + UNIT / 2 + STRAP / 2)
 spine_high = (ROWS - 1) * PITCH + QUAD
-for x in [-OUTER / 2] + [column * PITCH + QUAD + OUTER / 2 for column in range(COLUMNS)]:
+for x in [column * PITCH + QUAD + OUTER / 2 for column in range(COLUMNS - 1)]:
     high = top + UNIT + 0.8 if abs(x - top_pin_x) < 0.01 else spine_high
     rect("met4", x - STRAP / 2, 0.0, x + STRAP / 2, high)
 rect("met4", top_pin_x - 0.5, top + UNIT + 0.3, top_pin_x + 0.5, top + UNIT + 0.8)
