@@ -44,7 +44,9 @@ xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
 set num_threads=1
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference) v(xadc.top_p) v(xadc.top_n)
-tran 1n $&stop_time 0 2n
+* A 5 ns step ceiling instead of 2 ns took 40 % off a converter_dc run at tt and gave the same
+* codes, currents and first valid time, and the lowest top plate within 0.1 mV.
+tran 1n $&stop_time 0 5n
 
 * LOWEST TOP PLATE IN CONVERSION
 * Hold windows from the end of the first track on. In track the plates follow the input, and

@@ -216,3 +216,180 @@ Building the model and its benches brought two more cases.
      - The bench times the higher of the two latch outputs.
      - model_dnl: 40 of 40 seeds give dnl_ok = 1. Without mismatch the noise figures are
        unchanged (doc/failures/noise-integration-under-mismatch.md).
+
+Review of the signed-off specification
+--------------------------------------
+
+A review of the model stage, and the plan's stages 4 to 6, brought four repairs to the signed-off
+converter and five plan cases for the later stages. The runs below were made with every leaf
+block drawn and extracted (`.ci/run` on a clean clone, unless the row says otherwise).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 24 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - The sampling switch's stress stays above 1.95 V after three recorded attempts, and any
+       CMOS edge at a 1.95 V supply overshoots its rail (the kit buffer by 25 mV).
+     - medium
+     - The row carries out_of_reach with its three records and stays printed and pending with
+       its best figure. The pending row names the device, pair and input level of the steady
+       part, read from a waveform.
+     - bootstrap_stress on the drawn switch: pair_max_v 1.9590 V at fast and 1.9809 V at slow
+       with vdd at 1.95 V (1.9534 and 1.9664 V on the schematic). The slow figure is gate to
+       bottom at the hold edge with the input at vdd. The steady part, 1.9548 V, is xkick's
+       Vgs and Vgd with the input at 0 V, 50 ns into track, while bottom recovers from the
+       gate's charge; it does not occur inside the 0.25 to 0.95 V range (signoff/pending).
+   * - model_difference_lsb sat at its 1 LSB limit on every run, because the model adds noise
+       where the transistors carry none, so the agreement showed no margin.
+     - medium
+     - converter_dc also prints model_edge_lsb, the largest input shift over the DC inputs that
+       the noiseless model needs to give each transistor code, searched in steps of 0.05 LSB.
+       Project rows hold it to 0.25 LSB at every corner and on the mismatch seeds.
+     - model_edge_lsb 0, 0 and 0.20 LSB at tt, slow and fast, and 0, 0.05 and 0 LSB on the three
+       mismatch seeds at slow. tests/test_model.py checks the search on known codes.
+   * - `make` on a fresh clone built the logic and stopped, because the converter target did not
+       build the layouts that the configuration names, and it also ran the 1.4 V and mismatch
+       runs.
+     - medium
+     - The converter target depends on the logic, the layouts (file targets on their scripts)
+       and the generated netlists, and runs converter_dc and converter_sine at tt with
+       --samples 0 and --at vdd=1.8.
+     - MAKE_RUN_RESULT
+   * - CI took 30 minutes and 183 CPU-minutes on 8 cores, and a machine with 2 cores must
+       still end within 120 minutes.
+     - medium
+     - .ci/run prints its CPU time beside its wall time. The whole-converter decks
+       (converter_bench.inc, model_steps.sp) use KLU, which took a quarter off a model_steps
+       run with the same steps. Each new drawn-block configuration costs under 3 CPU-minutes.
+     - CPU_RUN_RESULT
+   * - Plan case 11: the calibration decision of cycle 15 comes with the tail off.
+     - high
+     - The calibration stage opens the tail for it as for any decision.
+     - Not answered here: the calibration stage answers it with its transistor loop at each
+       corner.
+   * - Plan case 12: the 11 uA power budget needs a per-decision tail and gated clocks.
+     - high
+     - The power stage.
+     - Not answered here: the power stage answers it with supply_current_total at tt.
+   * - Plan case 13: power-down with clk running still switches the clock tree, and the bias
+       start-up stack turns on.
+     - high
+     - The power stage: pd stops clk at the input and opens the start-up stack.
+     - Not answered here: the power stage answers it with powerdown_current and wake_up_time.
+   * - Plan case 14: calibration rows on extracted transistors at many seeds push CI past its CPU
+       budget.
+     - medium
+     - The calibration stage: trim steps once a corner, seed figures from the model.
+     - Not answered here: the calibration stage answers it with the CPU time of `.ci/run`.
+   * - Plan case 15: trim range and its common-mode shift.
+     - high
+     - The calibration stage: trim[6:0], step at most 0.27 mV, range at least 8.8 mV.
+     - Not answered here: the calibration stage answers it with the trim bench at three
+       corners.
+
+Drawing the blocks
+------------------
+
+Drawing the leaf blocks brought these cases. Each block's figures are set beside its schematic's
+in the block notes (doc/cdac.md, doc/bootstrap.md, doc/plate_drivers.md, doc/vref_decap.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 24 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - Dummies in the partly used quads of b0, b1, b2 and the terminating unit share the group's
+       plate, and their coupling to the neighbouring top plate counts as part of the group: the
+       codes at the b3 to b8 transitions came out 0.6 LSB narrow.
+     - high
+     - Partly used quads keep their plate under their own units only, and their free slots stay
+       empty.
+     - Extracted couplings 0.64 to 0.72 fF a unit for the small groups against 0.68 for the
+       rest (doc/failures/cdac-layout-dummies-beside-small-groups.md).
+   * - Uneven met4 around the edge units, buses under the bottom row's fringe and the order of
+       the groups left the b7 codes 0.083 LSB narrow at tt.
+     - medium
+     - Straps and full-height spines for every unit, buses under the ring, and the group order
+       started straight below the centre.
+     - dnl_static_lsb 0.028, 0.024 and 0.034 LSB at tt, slow and fast against 0.1 LSB
+       (doc/failures/cdac-layout-uneven-group-wiring.md).
+   * - The extracted array must keep every unit its own device, or its units share one
+       mismatch draw, and the model's block runs must draw what the converter draws.
+     - high
+     - Every unit is its own capm. The comparator, bias block and arrays stay the first
+       instances.
+     - build/extracted/sar_cdac.spice holds 608 cap_mim_m3_1: the 512 units and 96 dummies
+       on vref. The offsets measured by the three mismatch runs of converter_dc, -1.947 and
+       -2.069, -1.654 and -1.593, -0.592 and -0.543 mV at 0.25 and 0.6 V, equal those of the
+       offset rows' seeds 1 to 3.
+   * - The generator slip of the first cut (255 units for 256) no longer reaches a simulation
+       once the array is drawn.
+     - medium
+     - The slip is now caught by LVS of the drawn array, and a new circuit fault that moves a
+       model figure ties the p side's top-plate wire load to bot_p8.
+     - signoff/sar_cdac.toml catches both array faults by LVS, and signoff/sar_adc.toml catches
+       the wire-load slip by dnl_static.
+
+Schematic against extracted
+---------------------------
+
+The schematic column is `signoff sim signoff/sar_adc.toml model_sine top_plate --corner
+tt,slow,fast --schematic` (every block schematic, with the top-level wire loads of the
+floorplan), except the gain error, which comes from the last CI run before the leaves were
+drawn (comparator and bias extracted, the other leaves schematic with estimated loads), and the
+block rows, which come from each block's own configuration with and without --schematic. The
+extracted column is `.ci/run` on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (tt, slow, fast)
+     - Schematic
+     - Extracted
+   * - Top-plate parasitics, share of the array (%)
+     - 0.32, 0.27, 0.38
+     - 0.84, 0.71, 0.99
+   * - Full scale from the measured steps (V)
+     - 1.3957, 1.3964, 1.3949
+     - 1.3853, 1.3876, 1.3825
+   * - Gain error of the endpoint fit (%)
+     - 0.44, 0.44, 0.44
+     - 1.07, 0.86, 1.28
+   * - Ratios of steps 1 to 8 to the step below, p side, tt
+     - 2.0002, 1.9998, 2.0001, 1.9998, 2.0002, 1.9999, 2.0002, 1.9999
+     - 1.9866, 2.0160, 1.9967, 1.9956, 2.0002, 2.0009, 1.9996, 2.0002
+   * - Same at slow
+     - 2.0001, 1.9998, 2.0001, 1.9998, 2.0002, 1.9999, 2.0002, 1.9999
+     - 1.9888, 2.0132, 1.9974, 1.9963, 2.0002, 2.0007, 1.9997, 2.0002
+   * - Same at fast
+     - 2.0001, 1.9998, 2.0001, 1.9998, 2.0002, 1.9999, 2.0002, 1.9999
+     - 1.9834, 2.0195, 1.9959, 1.9947, 2.0002, 2.0012, 1.9994, 2.0003
+   * - dnl_static_lsb (LSB)
+     - 0.0095, 0.0111, 0.0097
+     - 0.028, 0.024, 0.034
+   * - SNDR (dB)
+     - 60.07, 60.34, 59.37
+     - 60.25, 60.45, 59.63
+   * - Switch settling error at the end of track (LSB)
+     - 1.6e-5, 1.7e-5, 0.0018
+     - 1.7e-5, 1.7e-5, 0.0019
+   * - Plate settling to a quarter LSB at slow (ns)
+     - 51.3
+     - 50.0
+   * - bootstrap_stress pair_max_v at fast and at slow with 1.95 V (V)
+     - 1.9534, 1.9664 (with the estimated loads of the first cut)
+     - 1.9590, 1.9809
+
+The extracted steps of the small groups depart from 2 by up to 1 %, because their partly used
+quads have other neighbours (doc/cdac.md). Each such step is a few LSB, so the departure is a
+few hundredths of an LSB, and dnl_static_lsb stays under a third of its 0.1 LSB budget. The
+larger gain error comes from the array's own wiring to the substrate, the ring and vref, and
+the full scale moves with it.
