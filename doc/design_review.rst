@@ -258,14 +258,22 @@ block drawn and extracted (`.ci/run` on a clean clone, unless the row says other
      - The converter target depends on the logic, the layouts (file targets on their scripts)
        and the generated netlists, and runs converter_dc and converter_sine at tt with
        --samples 0 and --at vdd=1.8.
-     - MAKE_RUN_RESULT
+     - `make` on a fresh clone of eec1bf9 built the logic, the six layouts and the stimulus
+       (unchanged against the committed files) and ran converter_dc and converter_sine once
+       each at tt, 1.8 V: code errors 0.54 and 0.74 LSB, in 23 minutes of wall time on 2
+       cores.
    * - CI took 30 minutes and 183 CPU-minutes on 8 cores, and a machine with 2 cores must
        still end within 120 minutes.
      - medium
      - .ci/run prints its CPU time beside its wall time. The whole-converter decks
        (converter_bench.inc, model_steps.sp) use KLU, which took a quarter off a model_steps
        run with the same steps. Each new drawn-block configuration costs under 3 CPU-minutes.
-     - CPU_RUN_RESULT
+     - `.ci/run` on a clean clone of eec1bf9: 3921 s of wall time and 24960 s of CPU time on
+       8 cores, so 45 minutes and about 200 CPU-minutes are missed here. converter_dc's
+       transistor run at tt took 1317 s of CPU for the last commit before this stage and 1294
+       s for this one, side by side on this machine, where the budget assumed about 7
+       minutes. The 5 ns step ceiling took a converter_dc run at tt from about 21 to 13
+       minutes with the same codes. Still open, and said in the README.
    * - Plan case 11: the calibration decision of cycle 15 comes with the tail off.
      - high
      - The calibration stage opens the tail for it as for any decision.

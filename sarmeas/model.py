@@ -180,7 +180,7 @@ def noiseless(parameters):
     """The same parameters with the comparator and kT/C noise taken out."""
     quiet = dict(parameters)
     quiet["noise_rms"] = 0.0
-    quiet["temperature"] = -273.15
+    quiet["temperature"] = -273.15  # the model's kT/C term vanishes at absolute zero
     return quiet
 
 
