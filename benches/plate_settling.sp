@@ -83,14 +83,14 @@ save d8 d7 d6 d5 d4 d3 d2 d1 d0 b8 b7 b6 b5 b4 b3 b2 b1 b0 top vref supply
 tran 0.05n 7400n 0 0.1n
 
 * SETTLING BANDS
-* A quarter LSB (1.367 mV) at the top plate, divided by the group's share of the 513 units.
+* A quarter LSB (1.367 mV) at the top plate, divided by the group's share of the 512 units.
 compose units values 256 128 64 32 16 8 4 2 1
 let half = v(supply)[0] / 2
 let settle = vector(18)
 let top_settle = vector(18)
 let index = 0
 foreach group 8 7 6 5 4 3 2 1 0
-  let band = 0.25 * 1.367e-3 * 513 / units[index]
+  let band = 0.25 * 1.367e-3 * 512 / units[index]
   let slot = 200e-9 + index * 800e-9
 
   * DOWN

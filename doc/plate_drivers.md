@@ -47,7 +47,7 @@ benches/plate_settling.sp holds the block, kit cells and kit devices only.
 - Each plate carries a square MIM to vss of 4 % of its group, for the met3 bottom plate over the substrate.
 - The top plate is held at vcm through an nfet_01v8 for the first 100 ns and then floats, as in a conversion.
 
-Groups switch one at a time, as they do in a conversion, b8 first. Each goes down 200 ns into its 800 ns slot and returns to vref 400 ns later. The settling time of an edge runs from the 50 % point of the buffer output to the last time the plate lies outside its band around its mean from 350 to 390 ns after the source edge. The band of group k is a quarter LSB at the top plate divided by the group's share of the 513 units, 0.342 mV x 513 / n_k, which is 0.68 mV for b8 and 175 mV for b0. settle_ns is the worst of the 18 edges and is held to 126 ns, the 156 ns half period less the comparator's 30 ns.
+Groups switch one at a time, as they do in a conversion, b8 first. Each goes down 200 ns into its 800 ns slot and returns to vref 400 ns later. The settling time of an edge runs from the 50 % point of the buffer output to the last time the plate lies outside its band around its mean from 350 to 390 ns after the source edge. The band of group k is a quarter LSB at the top plate divided by the group's share of the 512 units, 0.342 mV x 512 / n_k, which is 0.68 mV for b8 and 175 mV for b0. settle_ns is the worst of the 18 edges and is held to 126 ns, the 156 ns half period less the comparator's 30 ns.
 
 A moving plate steps the top plate by up to 0.35 V and so pushes charge into every other plate, which its own driver must restore. The bench therefore also prints top_settle_ns, the time until the top plate itself stays within a quarter LSB, which covers those kicks and the recovery of vref.
 
