@@ -268,7 +268,7 @@ block drawn and extracted (`.ci/run` on a clean clone, unless the row says other
      - .ci/run prints its CPU time beside its wall time. The whole-converter decks
        (converter_bench.inc, model_steps.sp) use KLU, which took a quarter off a model_steps
        run with the same steps. Each new drawn-block configuration costs under 3 CPU-minutes.
-     - `.ci/run` on a clean clone of eec1bf9: 3921 s of wall time and 24960 s of CPU time on
+     - `.ci/run` on a clean clone of 6c368bf: 4021 s of wall time and 25270 s of CPU time on
        8 cores, so 45 minutes and about 200 CPU-minutes are missed here. converter_dc's
        transistor run at tt took 1317 s of CPU for the last commit before this stage and 1294
        s for this one, side by side on this machine, where the budget assumed about 7

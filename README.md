@@ -78,7 +78,7 @@ The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit eec1bf9) took 3921 s of wall time and 24960 s of CPU time on 8 cores (65 minutes and 416 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the five drawn-block configurations. This misses the 45 minutes and 200 CPU-minutes that CI should stay within. The cause is this machine rather than the drawn blocks: the transistor part of converter_dc at tt took 1317 s of CPU for the last commit before the blocks were drawn and 1294 s for this one, run side by side, while the same run was about 7 minutes when the budget was set. The whole-converter decks now use KLU, which took a quarter off a model_steps run, and converter_dc and converter_sine a 5 ns step ceiling, which took 40 % off a converter_dc run, both with the same results. The order of the runs also costs wall time, because the three mismatch runs and the 1.4 V run of converter_dc start only after the 40 model_dnl seeds.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 6c368bf) took 4021 s of wall time and 25270 s of CPU time on 8 cores (67 minutes and 421 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the five drawn-block configurations. This misses the 45 minutes and 200 CPU-minutes that CI should stay within. The cause is this machine rather than the drawn blocks: the transistor part of converter_dc at tt took 1317 s of CPU for the last commit before the blocks were drawn and 1294 s for this one, run side by side, while the same run was about 7 minutes when the budget was set. The whole-converter decks now use KLU, which took a quarter off a model_steps run, and converter_dc and converter_sine a 5 ns step ceiling, which took 40 % off a converter_dc run, both with the same results. The order of the runs also costs wall time, because the three mismatch runs and the 1.4 V run of converter_dc start only after the 40 model_dnl seeds.
 
 ## Set-up
 
