@@ -7,8 +7,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_logic.sv rtl/sar_logic_cosim.sv
 VVP := build/rtl/sar_logic.vvp
 
-.PHONY: all rtl layout floorplan generated converter test pytest signoff offset-sensitivity crossings model-long \
-	plots clean
+.PHONY: all rtl layout floorplan generated converter test pytest signoff offset-sensitivity crossings \
+	crossings-blocks model-long plots clean
 
 all: converter
 
@@ -67,6 +67,14 @@ CROSSING_BENCHES := bias_startup comparator_speed comparator_headroom comparator
 crossings: rtl
 	$(SIGNOFF) sim benches/design_runs.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 4 \
 		--out build/design/crossings
+
+# outside CI: each drawn block's own bench at slow and at the crossings, extracted
+CROSSING_BLOCKS := plate_drivers:plate_settling bootstrap:bootstrap_settling cdac:cdac_top_plate \
+	vref_decap:vref_decap
+crossings-blocks: layout
+	@for pair in $(CROSSING_BLOCKS); do block=$${pair%%:*}; bench=$${pair#*:}; \
+		$(SIGNOFF) sim benches/crossings_$$block.toml $$bench --corner $(CROSSINGS),slow --samples 0 -j 2 \
+			--out build/design/crossings_$$block || exit 1; done
 
 # outside CI: a 16384-point spectrum at every corner, and the DNL yield over 100 other seeds
 model-long: rtl

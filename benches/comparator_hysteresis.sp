@@ -1,7 +1,9 @@
 Comparator trip point after a decision either way
 * Decisions at the 10 uV level need tight tolerances: at the default reltol a 0.4 mV
-* input was decided wrongly at slow.
-.option num_threads=1 reltol=1e-5 vntol=1e-8
+* input was decided wrongly at slow. trtol 70 keeps the truncation error, which scales with
+* reltol as well, ten times tighter than ngspice's defaults, and a 5 ns step ceiling leaves the
+* quiet stretches to it.
+.option num_threads=1 reltol=1e-5 vntol=1e-8 trtol=70
 
 * SUPPLY, BIAS AND REFERENCE
 vsupply supply 0 {vdd}
@@ -68,7 +70,7 @@ while run < 4
     alter vn_source dc = $&vn
     alter @vp_step[pulse] = [ $&preset_p 0 240n 1n 1n 1u 2u ]
     alter @vn_step[pulse] = [ $&preset_n 0 240n 1n 1n 1u 2u ]
-    tran 0.5n 430n
+    tran 0.5n 430n 0 5n
     meas tran outp_first find v(outp) at=380n
     meas tran outn_first find v(outn) at=380n
     if sign * (outp_first - outn_first) < 0

@@ -1,7 +1,9 @@
 Comparator offset against input common mode
 * Decisions at the 10 uV level need tight tolerances: at the default reltol a 0.4 mV
-* input was decided wrongly at slow.
-.option num_threads=1 reltol=1e-5 vntol=1e-8
+* input was decided wrongly at slow. That is a matter of Newton's accuracy. The truncation
+* error scales with reltol too, so trtol is raised to 70, which still holds it ten times tighter
+* than ngspice's defaults (reltol 1e-3, trtol 7).
+.option num_threads=1 reltol=1e-5 vntol=1e-8 trtol=70
 
 * COMPARATOR, BIAS AND ARRAYS
 * In the converter's order, so that a seed draws the same mismatch here as in the converter.
@@ -25,7 +27,8 @@ rn inn_source top_n 1k
 
 * CLOCK AND CONNECT
 * Every decision is one transient: connect rises at 5 ns and the comparator clock 75 ns later,
-* and the decision is read 40 ns after that.
+* and the decision is read 40 ns after that. The step ceiling is 5 ns, because the 0.5 ns that
+* the print step sets by default only filled the quiet stretches with points.
 vclk_source clk_source 0 pulse(0 {vdd} 80n 1n 1n 155.25n 312.5n)
 rclk clk_source clk_in 50
 venable_source enable_source 0 {vdd}
@@ -63,7 +66,7 @@ while index < 4
     let vn = cm - middle / 2
     alter vp_source dc = $&vp
     alter vn_source dc = $&vn
-    tran 0.5n 120n
+    tran 0.5n 120n 0 5n
     let last = length(time) - 1
     let decided_high = v(outp)[last] - v(outn)[last]
     if decided_high > 0

@@ -21,18 +21,20 @@ rin_n inn_source inn 1k
 xadc vdd 0 vref inp inn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
 
 * OUTPUT LOADS
-* The data and valid pins drive the next block's inputs, one kit buffer each.
-xload9 d9 0 0 vdd vdd l9 sky130_fd_sc_hd__buf_2
-xload8 d8 0 0 vdd vdd l8 sky130_fd_sc_hd__buf_2
-xload7 d7 0 0 vdd vdd l7 sky130_fd_sc_hd__buf_2
-xload6 d6 0 0 vdd vdd l6 sky130_fd_sc_hd__buf_2
-xload5 d5 0 0 vdd vdd l5 sky130_fd_sc_hd__buf_2
-xload4 d4 0 0 vdd vdd l4 sky130_fd_sc_hd__buf_2
-xload3 d3 0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
-xload2 d2 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
-xload1 d1 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
-xload0 d0 0 0 vdd vdd l0 sky130_fd_sc_hd__buf_2
-xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
+* The data and valid pins drive the next block's inputs, one kit gate each. An inv_1 input
+* (2.30 fF) loads a pin a little more than a buf_2 input (1.73 fF) with a third of the devices:
+* as buf_2 cells the idle loads took a fifth of a converter run's CPU time.
+xload9 d9 0 0 vdd vdd l9 sky130_fd_sc_hd__inv_1
+xload8 d8 0 0 vdd vdd l8 sky130_fd_sc_hd__inv_1
+xload7 d7 0 0 vdd vdd l7 sky130_fd_sc_hd__inv_1
+xload6 d6 0 0 vdd vdd l6 sky130_fd_sc_hd__inv_1
+xload5 d5 0 0 vdd vdd l5 sky130_fd_sc_hd__inv_1
+xload4 d4 0 0 vdd vdd l4 sky130_fd_sc_hd__inv_1
+xload3 d3 0 0 vdd vdd l3 sky130_fd_sc_hd__inv_1
+xload2 d2 0 0 vdd vdd l2 sky130_fd_sc_hd__inv_1
+xload1 d1 0 0 vdd vdd l1 sky130_fd_sc_hd__inv_1
+xload0 d0 0 0 vdd vdd l0 sky130_fd_sc_hd__inv_1
+xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__inv_1
 
 * At the default reltol of 1e-3 the codes at +-0.5 V came out one LSB away from those at
 * 1e-4, because the comparator sees a fraction of a millivolt near a transition.
@@ -42,11 +44,16 @@ xloadv valid 0 0 vdd vdd lv sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
+* ngspice cuts trtol from its default of 7 to 1 in any deck that holds XSPICE devices (the
+* logic and its bridges). Of 3, 5 and 7, only 3 kept every code at tt and slow: at 5 and 7 the
+* +0.5 V input at slow, which sits within 0.05 LSB of its transition, came out 880, where a
+* reference run at reltol=1e-5 and trtol 1 gives 881, as 1 and 3 do.
+set xtrtol=3
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference) v(xadc.top_p) v(xadc.top_n)
-* A 5 ns step ceiling instead of 2 ns took 40 % off a converter_dc run at tt and gave the same
-* codes, currents and first valid time, and the lowest top plate within 0.1 mV.
-tran 1n $&stop_time 0 5n
+* The step ceiling only matters between clock edges, where nothing moves. 20 ns in place of 5 ns
+* gave the same codes and first valid time, and the lowest top plate within 0.3 mV.
+tran 1n $&stop_time 0 20n
 
 * LOWEST TOP PLATE IN CONVERSION
 * Hold windows from the end of the first track on. In track the plates follow the input, and

@@ -31,8 +31,11 @@ xadc vdd 0 vref inp inn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
 
 .control
 set num_threads=1
+* trtol back to 7 from the 1 that ngspice sets for XSPICE devices, and a 20 ns step ceiling
+* between edges: the steps came out the same to 0.1 uV.
+set xtrtol=7
 save v(xadc.top_p) v(xadc.top_n)
-tran 1n 10.5u 0 2n
+tran 1n 10.5u 0 20n
 
 * STEPS WITH THE GATES CUT OFF
 * Read 10 ns before each falling edge, where group 8 - index goes down on one side.

@@ -25,9 +25,11 @@ vsense_comparator_n top_n comparator_n 0
 * CONTROLS
 * Gates joined to the inputs and the latch held in reset, as while the preamplifier settles.
 * The clock source is 0 V at the operating point and clocks one decision only in the transient.
+* The circuit sits at its operating point until the clock edge, so the edge comes at 10 ns: at
+* 80 ns it gave the same figures with four times the 20 ps steps.
 vhigh_source high_source 0 {vdd}
 rhigh high_source high 50
-vclk_source clk_source 0 pulse(0 {vdd} 80n 1n 1n 155.25n 312.5n)
+vclk_source clk_source 0 pulse(0 {vdd} 10n 1n 1n 155.25n 312.5n)
 rclk clk_source clk_in 50
 xconnect_buffer high 0 0 vdd vdd connect sky130_fd_sc_hd__buf_2
 xgate clk_in high 0 0 vdd vdd clk sky130_fd_sc_hd__and2_1
@@ -112,7 +114,7 @@ foreach cm 0.25 0.6
   alter vn_source dc = $&vn
   * A save list would also leave .noise nothing to save, so it is deleted after the transient.
   save clk supply xdut.set xdut.reset xdut.diode_p xdut.diode_n
-  tran 0.02n 110n 70n
+  tran 0.02n 40n 0
   delete all
   let half = v(supply)[0] / 2
   meas tran clock_edge when v(clk)=$&half rise=1

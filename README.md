@@ -25,6 +25,8 @@ SystemVerilog that runs inside ngspice through d_cosim.
 
 Every leaf block is drawn by a klayout.db script in layout/ (`make layout`), and every bench that holds a block simulates its extracted netlist: the comparator, the bias block, both capacitor arrays, both sampling switches, both sets of plate drivers and the reference decoupling. The top level (cells/sar_adc.sp) stays a schematic, with top-level wire loads estimated from `make floorplan` (doc/datasheet.md, Layout). The figures below come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone, with fixed seeds. Corners are tt (1.8 V, 27 C), slow (ss, 1.5 V, 0 C, high R and C) and fast (ff, 1.95 V, 70 C, low R and C). The datasheet (doc/datasheet.md) gives the same figures with their curves, and doc/design_review.rst sets the schematic figures beside the extracted ones.
 
+In the Source column, extracted means that every project block in the bench (comparator, bias, arrays, switches, plate drivers, decoupling) is simulated from its extracted layout, while the top level's kit cells (the buffers and the clock gate between the logic and the analog blocks, and the bench's output loads) come from the kit's SPICE netlists and the top-level wires from the floorplan's estimated loads. signoff prints the same rows as "met on the schematic" and names the kit cells as the part of the run that is schematic, so both sources describe one simulation.
+
 | Figure | Bench | Source | tt | slow | fast | Limit |
 |---|---|---|---|---|---|---|
 | DC code error after endpoint gain and offset removal (LSB) | converter_dc | extracted | 0.54 | 0.65 | 0.73 | 2 at tt, 3 |
