@@ -401,3 +401,576 @@ quads have other neighbours (doc/cdac.md). Each such step is a few LSB, so the d
 few hundredths of an LSB, and dnl_static_lsb stays under a third of its 0.1 LSB budget. The
 larger gain error comes from the array's own wiring to the substrate, the ring and vref, and
 the full scale moves with it.
+
+CPU time of the verification
+----------------------------
+
+The long decks were profiled before anything was changed, then each lever was tried on its own
+and kept only where the figures held. Every CPU time below is ngspice's user time from
+`/usr/bin/time`, and the old and new deck of each pair ran at the same moment on this machine,
+each on its own core, from the run folders that `signoff sim` and `signoff run` left at 203c57a
+and at 446104f.
+ngspice's own statistics come from `rusage all` after the analysis.
+
+Profile
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 10 10 10 12 10 10 8
+
+   * - Deck, corner
+     - CPU (s)
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Load (s)
+     - Factor (s)
+     - Solve (s)
+     - New / old
+   * - converter_dc deck, tt, old
+     - 449.4
+     - 77911
+     - 20788
+     - 338745
+     - 324.0
+     - 54.8
+     - 15.1
+     -
+   * - converter_dc deck, tt, new
+     - 283.1
+     - 47591
+     - 13994
+     - 240960
+     - 207.8
+     - 35.3
+     - 9.8
+     - 0.63
+   * - converter_dc deck, slow, old
+     - 406.3
+     - 73937
+     - 20367
+     - 317453
+     - 293.2
+     - 49.5
+     - 13.7
+     -
+   * - converter_dc deck, slow, new
+     - 280.1
+     - 44199
+     - 13446
+     - 221505
+     - 206.1
+     - 33.5
+     - 9.1
+     - 0.69
+   * - converter_sine deck, tt, old
+     - 777.8
+     - 142527
+     - 37962
+     - 620348
+     - 552.5
+     - 93.5
+     - 26.1
+     -
+   * - converter_sine deck, tt, new
+     - 490.2
+     - 87231
+     - 25702
+     - 442084
+     - 352.9
+     - 61.5
+     - 17.0
+     - 0.63
+   * - model_steps, tt, old
+     - 32.6
+     - 9009
+     - 1243
+     - 30417
+     - 22.4
+     - 4.0
+     - 1.1
+     -
+   * - model_steps, tt, new
+     - 13.3
+     - 2585
+     - 533
+     - 12992
+     - 9.1
+     - 1.6
+     - 0.4
+     - 0.41
+   * - model_steps, slow, old
+     - 38.9
+     - 8570
+     - 1099
+     - 28450
+     - 28.7
+     - 4.6
+     - 1.3
+     -
+   * - model_steps, slow, new
+     - 15.2
+     - 2501
+     - 412
+     - 11843
+     - 12.0
+     - 2.0
+     - 0.5
+     - 0.39
+   * - comparator_offset, tt, old
+     - 33.5
+     - 20935
+     - 3731
+     - 78014
+     - 23.0
+     - 4.2
+     - 1.2
+     -
+   * - comparator_offset, tt, new
+     - 16.6
+     - 6634
+     - 1837
+     - 34387
+     - 10.9
+     - 2.0
+     - 0.6
+     - 0.49
+   * - comparator_offset, slow, old
+     - 27.5
+     - 19109
+     - 3058
+     - 70108
+     - 23.1
+     - 4.4
+     - 1.2
+     -
+   * - comparator_offset, slow, new
+     - 12.6
+     - 5948
+     - 1493
+     - 30305
+     - 12.1
+     - 2.3
+     - 0.7
+     - 0.46
+   * - comparator_hysteresis, tt, old
+     - 111.2
+     - 81012
+     - 10420
+     - 281004
+     - 78.0
+     - 14.9
+     - 3.9
+     -
+   * - comparator_hysteresis, tt, new
+     - 39.5
+     - 19863
+     - 4884
+     - 99111
+     - 27.5
+     - 5.2
+     - 1.4
+     - 0.36
+   * - comparator_hysteresis, slow, old
+     - 107.7
+     - 77659
+     - 9578
+     - 267118
+     - 81.3
+     - 15.5
+     - 4.2
+     -
+   * - comparator_hysteresis, slow, new
+     - 39.5
+     - 18596
+     - 4319
+     - 91781
+     - 33.2
+     - 6.3
+     - 1.6
+     - 0.37
+   * - noise, tt, old (transients only in the counts)
+     - 13.3
+     - 11028
+     - 0
+     - 23024
+     - 8.3
+     - 1.5
+     - 0.4
+     -
+   * - noise, tt, new
+     - 7.7
+     - 4028
+     - 0
+     - 9024
+     - 4.4
+     - 0.8
+     - 0.2
+     - 0.58
+
+Device load takes 70 to 75 % of every deck, and factoring most of the rest. In the converter decks
+the co-simulation costs next to nothing: `perf record` on a 6 us cut of the old deck put 85.6 %
+of the samples in ngspice, 7.9 % in libm (the device models' exponentials) and 0.16 % in Icarus's
+vvp library, the ivlng bridge and XSPICE's digital models together. The kit's standard cells cost
+far more than their share of the circuit. On a 15 us cut of the old deck at tt, a second copy of
+the 35 kit cells inside the top level (34 buf_2 and the and2_1, outputs left open) added 19.1 s to
+43.2 s of device load (44 %). Taking the 11 buf_2 output loads out of the bench took 12.1 s off
+54.0 s of device load and 21 % off the CPU time, and taking the 11 data and valid buffers out as
+well took 32 % off. Together the kit cells take about 60 % of the device load, about 40 % of the
+deck, although 22 of them switch once a conversion. Those two cuts moved the supply current by
+only 2 and 3.6 nA. The comparator decks hold no co-simulation, and their kit cells (an and2_1 and
+three buf_2, 24 of about 150 devices) take a share near their count.
+
+ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices, with a note in the log. In
+the converter decks at reltol=1e-4 this made the truncation error the limit around every clock
+edge: about 40 points an edge even in the cycles where only the clock buffer switches.
+
+Levers
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 22 34
+
+   * - Lever
+     - Deck
+     - Saving, same run against old
+     - Figures, and whether it was kept
+   * - `set xtrtol=7`, restoring ngspice's own trtol
+     - converter decks
+     - 32 % at tt (291 against 427 s, whole converter_dc deck)
+     - Every code at tt held, but at slow the +0.5 V input came out 880 against 881 (also with
+       xtrtol=5). A reference run at reltol=1e-5, trtol 1 and a 2 ns ceiling gives 881. Not
+       kept (doc/failures/converter-trtol-marginal-code.md).
+   * - `.option bypass=1`
+     - converter decks, comparator_offset
+     - 17 % on a three-conversion cut, another 17 % on top of xtrtol=7; 12 % in
+       comparator_offset
+     - The +0.05 V input at tt came out 548 against 549, and an offset moved by one bisection
+       step. Not kept (doc/failures/converter-bypass-code.md).
+   * - `set xtrtol=3`, a 20 ns step ceiling in place of 5 ns, inv_1 output loads
+     - converter_dc and converter_sine decks
+     - 37 % at tt and 31 % at slow (table above)
+     - Every code the same at tt and slow, and the 32 sine codes at tt. Kept.
+   * - The 20 ns ceiling alone, trtol left at 1
+     - converter_dc deck at slow
+     - none (395 against 386 s)
+     - Same codes. The edges, not the quiet stretches, set the cost at trtol 1.
+   * - inv_1 in place of buf_2 as the bench's data and valid loads
+     - converter decks
+     - the buf_2 loads took 21 % of a cut; an inv_1 has a third of their devices
+     - A kit gate input still loads each pin (2.30 fF against 1.73 fF). The supply current
+       falls by 7 nA, the loads' own switching. Kept.
+   * - `set xtrtol=7` and a 20 ns ceiling
+     - model_steps
+     - 59 % at tt, 61 % at slow
+     - The deck makes no decision, and its steps are settled plate levels: the same to 0.1 uV.
+       Kept.
+   * - A 5 ns step ceiling, where tstep had set 0.5 ns
+     - comparator_offset, comparator_hysteresis
+     - 29 % and 42 %
+     - Identical hysteresis figures and offsets, but for one bisection step on one of three
+       seeds. Kept.
+   * - trtol=70 on top of the 5 ns ceiling
+     - comparator_offset, comparator_hysteresis
+     - 51 to 54 % and 63 to 64 % in all
+     - reltol stays 1e-5 for Newton's accuracy, and the truncation error stays ten times
+       tighter than ngspice's defaults. Offsets within one bisection step (12.2 uV), trip
+       points within 2.3 uV. Kept.
+   * - The clock edge of the noise bench at 10 ns in place of 80 ns
+     - noise
+     - 42 %
+     - The circuit sits at its operating point until the edge: identical figures. Kept.
+   * - A 0.2 ns ceiling in the noise bench's 20 ps transient
+     - noise
+     - 80 %
+     - The integration time moved by 14 ps and total_mv by 0.6 %. Not kept.
+
+The converter decks stay at about two thirds of their old CPU time. Three recorded attempts
+(xtrtol=7, xtrtol=5, bypass) would have cut them further, and each moved a code of an input that
+sits within a few hundredths of an LSB of its transition. The one lever left is the 22 kit cells
+that switch once a conversion: the 11 data and valid buffers are part of the top level, and
+taking them out would change the product, so they stay.
+
+Old and new side by side
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The old figures come from `signoff sim` at 203c57a, the new ones from `signoff run
+signoff/sar_adc.toml` at 446104f, whose clean-clone `.ci/run` printed the same values, both on
+this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - Corner
+     - Old
+     - New
+     - Tolerance
+   * - converter_dc transistor codes, 17 inputs
+     - tt, slow
+     - identical
+     - identical
+     - identical
+   * - converter_dc model codes, 17 inputs
+     - tt, slow
+     - identical
+     - identical
+     - identical
+   * - converter_sine codes, 32 conversions
+     - tt
+     - identical
+     - identical
+     - identical
+   * - vdd current (uA)
+     - tt / slow
+     - 14.0776 / 9.8496
+     - 14.0703 / 9.8427
+     - 0.1 uA
+   * - vref current (uA)
+     - tt / slow
+     - 0.77853 / 0.90879
+     - 0.77852 / 0.90883
+     - 0.01 uA
+   * - First valid strobe (us)
+     - tt / slow
+     - 10.6265 / 10.6267
+     - 10.6265 / 10.6267
+     - 1 ns
+   * - Lowest top plate (mV)
+     - tt / slow
+     - 80.61 / 35.94
+     - 80.54 / 35.69
+     - 0.5 mV
+   * - Steps of groups 8 and 0 (mV)
+     - tt
+     - 346.322 / 1.3557
+     - 346.322 / 1.35575
+     - 0.05 LSB (68 uV)
+   * - Steps of groups 8 and 0 (mV)
+     - slow
+     - 346.895 / 1.3575
+     - 346.895 / 1.3574
+     - 0.05 LSB
+   * - Dilution, model noise (mV)
+     - tt / slow
+     - 1.05451, 0.20879 / 1.04609, 0.19232
+     - the same
+     - 0.001 mV
+   * - Nominal offset at 0.25 and 0.6 V (mV)
+     - tt / slow
+     - -0.0183, -0.0183 / -0.0305, -0.0427
+     - the same
+     - 0.02 mV
+   * - Offsets of seeds 1 to 3 at four common modes (mV)
+     - slow
+     - 
+     - 12 of 15 the same, 3 one bisection step (0.0122) away
+     - 0.02 mV
+   * - Trip points after either decision (mV)
+     - tt / slow
+     - hysteresis 0.0336 / 0.0076
+     - hysteresis 0.0359 / 0.0084, trip points within 0.0023
+     - 0.02 mV
+   * - Noise: comparator, latch, total (mV), integration (ns)
+     - tt / slow
+     - 0.1614, 0.1324, 0.2278, 3.111 / 0.1764, 0.0767, 0.2070, 5.234
+     - the same
+     - 0.001 mV
+
+Order of the runs
+~~~~~~~~~~~~~~~~~
+
+signoff starts the runs row by row, in the order of the configuration with the included locked
+rows first, and hands them to free workers. The 90 offset runs therefore go first, then the
+converter at three corners, the sine, the model runs and the 40 DNL seeds, the logic, the 1.4 V
+run of the stretch row, and only then the project's own rows. The configuration can order only
+its own rows, so the three whole-converter mismatch runs now lead them. In `signoff run
+signoff/sar_adc.toml` before that change they started 628 to 646 s into the 995 s of the spec
+check and set its end.
+
+CPU time by bench of `.ci/run`
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both runs below are `.ci/run` on a clean clone with ../shared beside it and an empty HOME, one
+after the other on this machine: 203c57a first, then 446104f. The time of each run is the time
+between the first and the last file of its run folder, with eight runs at a time on eight cores,
+so it stands for that run's CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 12 46
+
+   * - Bench
+     - Runs
+     - CPU-minutes, 203c57a
+     - CPU-minutes, 446104f
+     - Inside one run, 446104f
+   * - converter_dc
+     - 7
+     - 60.9
+     - 36.8
+     - transistor deck 276 s at slow (412 s before), then model_steps 16 s, comparator_offset
+       12 s, noise 6 s and the model under a second (31, 26 and 11 s before)
+   * - model_dnl
+     - 40
+     - 56.6
+     - 30.0
+     - model_steps 14 s, comparator_offset 12.5 s, noise 5 s, the model 10.7 s (29, 26, 10 and
+       10.5 s before)
+   * - comparator_offset
+     - 90
+     - 40.7
+     - 20.1
+     - about 13 s (27 s before)
+   * - converter_sine
+     - 1
+     - 13.6
+     - 9.3
+     - the longest single run: 561 s against 815 s
+   * - comparator_hysteresis
+     - 3
+     - 6.6
+     - 2.1
+     -
+   * - model_sine
+     - 3
+     - 3.5
+     - 1.8
+     -
+   * - logic_flow
+     - 1
+     - 2.6
+     - 2.3
+     -
+   * - the rest of signoff/sar_adc.toml's rows
+     - 16
+     - 2.2
+     - 2.0
+     - comparator_speed 1.3 minutes, noise 0.3 (0.6 before), the others under a quarter of a
+       minute each
+   * - spec check of signoff/sar_adc.toml
+     - 161
+     - 186.6
+     - 104.6
+     - 56 %
+   * - the whole `.ci/run`
+     -
+     - 196.5 (11792 s)
+     - 112.6 (6753 s)
+     - 57 %, and 1104 s of wall time against 1974 s (56 %)
+
+The rest of `.ci/run` (the build, pytest, the three planted faults of the converter and the five
+drawn-block configurations) took about 10 and 8 CPU-minutes. The same 203c57a took 22219 s of CPU
+time and 3803 s of wall time in the clean-clone run that set today's budget, so this machine runs
+that commit's CI 1.88 times as fast. On 2 cores the new CI would take about 57 minutes here and
+about 106 minutes on that machine.
+
+Review of the drawn blocks
+--------------------------
+
+A review of the converter with every leaf drawn brought three repairs and the CPU time of CI,
+which the calibration and power stages would otherwise push past what a 2-core machine can run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 24 44
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run, and what it showed
+   * - CI took 63 minutes and 370 CPU-minutes on 8 cores of a slow machine, and a machine with 2
+       cores would take over three hours, before the calibration and power stages add their
+       runs.
+     - high
+     - The long decks were profiled and made cheaper with the same figures (CPU time of the
+       verification, above): trtol and step ceilings where the figures held, inv_1 loads on the
+       data pins, the noise bench's clock edge at 10 ns, the mismatch runs first among the
+       project's rows.
+     - `.ci/run` on clean clones, one after the other on this machine: 6753 s of CPU and 1104 s
+       of wall time for 446104f against 11792 s and 1974 s for 203c57a (57 and 56 %). The
+       comparator decks, model_steps and noise take 36 to 58 % of their old CPU time, the
+       converter decks 63 to 69 %, and the longest single run (converter_sine) 69 %. Half is
+       missed: three recorded attempts on the converter decks moved a code (doc/failures/
+       converter-trtol-marginal-code.md, converter-bypass-code.md). Every code is the same at
+       tt and slow, and the other figures within the tolerances above.
+   * - signoff prints "met on the schematic" beside the converter's rows, while the README calls
+       the same figures extracted.
+     - low
+     - One sentence beside the README's results table says what extracted means there: every
+       project block extracted, the top level's kit cells from their SPICE netlists and its
+       wires from the floorplan's estimates, which is why signoff names the run schematic.
+     - README, Results. The CI log of `signoff run signoff/sar_adc.toml` names
+       sky130_fd_sc_hd__inv_1, inv_2, inv_4, buf_2 and and2_1 as the schematic part.
+   * - The crossings of doc/crossings.md were run on schematic leaves.
+     - medium
+     - Each drawn block's own bench ran once, outside CI, on its extracted netlist at slow and
+       at the four crossings (`make crossings-blocks`, benches/crossings_*.toml).
+     - Plate settling 50.0, 13.0, 50.0, 33.7 and 19.2 ns against 126 ns; switch settling at most
+       0.0019 LSB against 0.1 LSB; the array's own parasitics 0.57 to 0.83 % against 1 %; the
+       decoupling 26.4 to 33.2 pF against 20 pF (slow, fast_low_supply, slow_high_supply,
+       slow_low_rc, fast_high_rc). Every block works and meets its row at every crossing, so no
+       row was added (doc/crossings.md).
+   * - The cost of the next stages was not known before they land.
+     - medium
+     - An estimate from the profile, below, for each new bench of the calibration and power
+       stages.
+     - About 95 and 20 CPU-minutes on this machine, so CI would grow to about 230 CPU-minutes:
+       about 115 minutes on 2 cores here and over three hours on the slower machine. Not
+       within 120 minutes on 2 cores as planned.
+
+Cost of the next stages
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These are estimates, not runs. Each takes the CPU time of the nearest run of the new CI on this
+machine: about 0.26 s a comparator decision in the offset bench, 311 s for a converter_dc run at
+slow with its block runs, 43 s for a model_dnl seed, and 276 s for the 91.75 us of the converter
+deck, that is 3 s a microsecond.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - New bench or row
+     - Runs
+     - CPU-minutes
+     - Basis of the estimate
+   * - Trim step and range, every code, three corners
+     - 3
+     - 10 to 21
+     - 128 codes of 6 to 12 decisions each
+   * - Calibration loop on transistors, and its planted fault
+     - 6
+     - 5
+     - about 50 decisions of the comparator with the logic in d_cosim, 16 us each
+   * - converter_dc with cal_en high, three mismatch seeds at slow
+     - 3
+     - 16
+     - one converter_dc run each
+   * - Residual offset and convergence in the model, 40 seeds at tt and fast
+     - 80
+     - 57
+     - one model_dnl seed each, if the 40 seeds at slow share model_dnl's runs
+   * - Power-down current at tt and fast, and its planted fault
+     - 4
+     - 3
+     - about 10 us of the converter each
+   * - Wake-up time at three corners
+     - 3
+     - 4
+     - about 25 us of the converter each
+   * - Duty-cycled tail in every comparator and converter run
+     -
+     - 10
+     - about 10 % more time points, from the tail's extra edges
+   * - Logic power from the logic bench's activity
+     - 1
+     - 2
+     - the flow's power report on a VCD of logic_bench
+
+The 80 model seeds at tt and fast cost the most. Their block runs could share the comparator
+and steps of each seed with model_dnl only at slow, so the calibration stage must either find
+a cheaper way to give each seed its untrimmed offsets or make room in the budget elsewhere.

@@ -39,20 +39,20 @@ In the Source column, extracted means that every project block in the bench (com
 | Same, 3 mismatch seeds at slow (LSB) | converter_dc | model and extracted | | 1 | | 1 |
 | Input shift the noiseless model needs for every transistor code (LSB) | converter_dc | model and extracted | 0 | 0 (0.05 on the seeds) | 0.20 | 0.25 |
 | Nominal DNL from the measured steps, noise off (LSB) | model_sine | model, extracted steps | 0.028 | 0.024 | 0.034 | 0.1 |
-| SNDR of a -0.5 dBFS sine, 4096 points (dB) | model_sine | model | 60.25 | 60.45 | 59.63 | 58 |
-| ENOB / SFDR (bits / dB) | model_sine | model | 9.72 / 82.5 | 9.75 / 82.9 | 9.61 / 84.0 | reported |
+| SNDR of a -0.5 dBFS sine, 4096 points (dB) | model_sine | model | 60.25 | 60.44 | 59.63 | 58 |
+| ENOB / SFDR (bits / dB) | model_sine | model | 9.72 / 82.5 | 9.75 / 82.8 | 9.61 / 84.1 | reported |
 | Full scale measured from the steps (V) | model_sine | model | 1.3853 | 1.3876 | 1.3825 | reported |
 | DNL below 1 LSB, 40 seeds at slow (share) | model_dnl | model | | 1.00 | | 0.95 |
-| Worst DNL / INL of the 40 seeds (LSB) | model_dnl | model | | 0.39 / 0.32 | | reported |
-| Lowest top plate during conversion (mV) | converter_dc | extracted | 80.6 | 35.9 | 130.2 | above 0 |
+| Worst DNL / INL of the 40 seeds (LSB) | model_dnl | model | | 0.39 / 0.31 | | reported |
+| Lowest top plate during conversion (mV) | converter_dc | extracted | 80.5 | 35.7 | 129.9 | above 0 |
 | vdd current at 200 kS/s, logic core excluded (uA) | converter_dc | extracted | 14.1 | 9.8 | 19.2 | 45 at tt |
 | Logic core power at 3.2 MHz, from the flow (uW) | logic_flow | flow report | | 6.85 | 14.5 | reported |
 | vref current (uA) | converter_dc | extracted | 0.78 | 0.91 | 0.67 | reported |
 | Top-plate parasitics, share of the array (%) | top_plate | extracted | 0.84 | 0.71 | 0.99 | 4 |
 | Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds (mV) | comparator_offset | extracted | | 1.82 / 1.88 | | 3 (2 stretch) |
-| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | extracted | | 0.22 (worst corner) | | 1 |
+| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | extracted | 0.24 | 0.22 | 0.17 | 1 |
 | Decision time at 1.2 mV (ns) | comparator_speed | extracted | | 7.20 | | 30 |
-| Trip-point memory of the preceding decision (mV) | comparator_hysteresis | extracted | 0.034 | 0.008 | 0.062 | 0.14 |
+| Trip-point memory of the preceding decision (mV) | comparator_hysteresis | extracted | 0.036 | 0.008 | 0.064 | 0.14 |
 | Tail / pair margin beyond saturation (mV) | comparator_headroom | extracted | | 159 / 300 | | 100 |
 | Pair margin at fast with a 1.5 V supply (mV) | comparator_headroom | extracted | | | 59.6 | 50 |
 | Input-referred noise with the latch (mV rms) | noise | .noise estimate, extracted | 0.228 | 0.207 | 0.287 | 0.48 |
@@ -80,7 +80,7 @@ The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 6c368bf) took 4021 s of wall time and 25270 s of CPU time on 8 cores (67 minutes and 421 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the five drawn-block configurations. This misses the 45 minutes and 200 CPU-minutes that CI should stay within. The cause is this machine rather than the drawn blocks: the transistor part of converter_dc at tt took 1317 s of CPU for the last commit before the blocks were drawn and 1294 s for this one, run side by side, while the same run was about 7 minutes when the budget was set. The whole-converter decks now use KLU, which took a quarter off a model_steps run, and converter_dc and converter_sine a 5 ns step ceiling, which took 40 % off a converter_dc run, both with the same results. The order of the runs also costs wall time, because the three mismatch runs and the 1.4 V run of converter_dc start only after the 40 model_dnl seeds.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 446104f) took 1104 s of wall time and 6753 s of CPU time on 8 cores (18 minutes and 113 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the other five configurations. On the same machine, in the same session and with the same script, a clean clone of 203c57a took 1974 s and 11792 s, so CI now takes 57 % of that CPU time and 56 % of that wall time. This machine runs CI 1.88 times as fast as the one that took 3803 s and 22219 s for 203c57a, judged by that commit's own `.ci/run` on both. The comparator decks, the model's step measurement and the noise bench now take 36 to 58 % of their old CPU time with the same figures, but the converter decks take 63 to 69 %: three recorded attempts that went further (trtol 7 and 5 in place of 3, and device bypass) each moved a code of an input that sits within a few hundredths of an LSB of its transition, and the 22 kit cells on the data and valid pins, which switch once a conversion, still take about a fifth of the converter deck's device load. The profile, the levers and the old and new figures side by side are in doc/design_review.rst (CPU time of the verification). signoff starts the runs in the order of the rows, the locked rows first, so the three whole-converter mismatch runs lead the project's own rows. On 2 cores this CI needs about 57 minutes on this machine and about 106 minutes on the slower one, and the calibration and power stages are estimated in the design review to add more than that budget allows.
 
 ## Set-up
 

@@ -72,14 +72,14 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | Code difference, model against transistors | | 1 | 1 | LSB | converter_dc, every corner and the 3 mismatch seeds |
 | Input shift that the noiseless model needs for every transistor code | 0 | 0 | 0.20 | LSB | converter_dc (model_edge_lsb), 0.05 LSB steps; at most 0.05 on the 3 mismatch seeds |
 | Nominal DNL from the measured steps, noise and offset off | 0.024 | 0.028 | 0.034 | LSB | model, model_sine block runs on the extracted arrays (dnl_static_lsb) |
-| SNDR, -0.5 dBFS sine at 3.27 kHz | 59.63 | 60.25 | 60.45 | dB | model, model_sine, 4096 points |
+| SNDR, -0.5 dBFS sine at 3.27 kHz | 59.63 | 60.25 | 60.44 | dB | model, model_sine, 4096 points |
 | ENOB | 9.61 | 9.72 | 9.75 | bits | model, model_sine |
-| SFDR | 82.5 | 82.9 | 84.0 | dB | model, model_sine |
+| SFDR | 82.5 | 82.5 | 84.1 | dB | model, model_sine |
 | DNL below 1 LSB, 40 seeds at slow | | 40 of 40 | | | model, model_dnl, each seed's extracted comparator and capacitor draws |
-| Worst DNL, worst INL over the 40 seeds | | | 0.39, 0.32 | LSB | model, model_dnl |
+| Worst DNL, worst INL over the 40 seeds | | | 0.39, 0.31 | LSB | model, model_dnl |
 | Input-referred noise, comparator and sampling | 0.207 | 0.228 | 0.287 | mV rms | .noise estimate, extracted comparator and arrays, noise |
 | Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds | 1.82 / 1.88 | 1.88 / 1.95 | 1.88 / 1.95 | mV | extracted, comparator_offset; lowest at slow, highest at tt; 2.11 / 2.19 mV over 100 other seeds at slow |
-| Comparator offset change over 0.25 to 0.6 V, any seed | | 0.22 | 0.23 | mV | extracted, comparator_offset, 30 seeds a corner |
+| Comparator offset change over 0.25 to 0.6 V, any seed | 0.17 | 0.24 | 0.24 | mV | extracted, comparator_offset, 30 seeds a corner |
 | Comparator decision time at 1.2 mV | 3.05 | 3.67 | 7.20 | ns | extracted, comparator_speed |
 | Top-plate parasitics, share of the array | 0.71 | 0.84 | 0.99 | % | extracted leaves with top-level wires from the floorplan, top_plate |
 | Supply current, analog and kit buffers, 200 kS/s | 9.8 | 14.1 | 19.2 | uA | extracted, converter_dc (logic core excluded) |
