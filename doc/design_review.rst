@@ -609,8 +609,8 @@ Profile
      - 0.2
      - 0.58
 
-Device load takes 70 to 75 % of every deck, and factoring most of the rest. In the converter decks
-the co-simulation costs next to nothing: `perf record` on a 6 us cut of the old deck put 85.6 %
+Device load takes two thirds to three quarters of every deck, and factoring most of the rest. In
+the converter decks the co-simulation costs next to nothing: `perf record` on a 6 us cut of the old deck put 85.6 %
 of the samples in ngspice, 7.9 % in libm (the device models' exponentials) and 0.16 % in Icarus's
 vvp library, the ivlng bridge and XSPICE's digital models together. The kit's standard cells cost
 far more than their share of the circuit. On a 15 us cut of the old deck at tt, a second copy of
@@ -619,8 +619,8 @@ the 35 kit cells inside the top level (34 buf_2 and the and2_1, outputs left ope
 54.0 s of device load and 21 % off the CPU time, and taking the 11 data and valid buffers out as
 well took 32 % off. Together the kit cells take about 60 % of the device load, about 40 % of the
 deck, although 22 of them switch once a conversion. Those two cuts moved the supply current by
-only 2 and 3.6 nA. The comparator decks hold no co-simulation, and their kit cells (an and2_1 and
-three buf_2, 24 of about 150 devices) take a share near their count.
+only 2 and 3.6 nA. The comparator decks hold no co-simulation, and their kit cells are an and2_1 and
+three buf_2, 24 of about 150 devices, whose share was not measured apart.
 
 ngspice cuts trtol from 7 to 1 in any deck that holds XSPICE devices, with a note in the log. In
 the converter decks at reltol=1e-4 this made the truncation error the limit around every clock

@@ -80,7 +80,7 @@ The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 446104f) took 1104 s of wall time and 6753 s of CPU time on 8 cores (18 minutes and 113 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the other five configurations. On the same machine, in the same session and with the same script, a clean clone of 203c57a took 1974 s and 11792 s, so CI now takes 57 % of that CPU time and 56 % of that wall time. This machine runs CI 1.88 times as fast as the one that took 3803 s and 22219 s for 203c57a, judged by that commit's own `.ci/run` on both. The comparator decks, the model's step measurement and the noise bench now take 36 to 58 % of their old CPU time with the same figures, but the converter decks take 63 to 69 %: three recorded attempts that went further (trtol 7 and 5 in place of 3, and device bypass) each moved a code of an input that sits within a few hundredths of an LSB of its transition, and the 22 kit cells on the data and valid pins, which switch once a conversion, still take about a fifth of the converter deck's device load. The profile, the levers and the old and new figures side by side are in doc/design_review.rst (CPU time of the verification). signoff starts the runs in the order of the rows, the locked rows first, so the three whole-converter mismatch runs lead the project's own rows. On 2 cores this CI needs about 57 minutes on this machine and about 106 minutes on the slower one, and the calibration and power stages are estimated in the design review to add more than that budget allows.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 446104f) took 1104 s of wall time and 6753 s of CPU time on 8 cores (18 minutes and 113 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the other five configurations. On the same machine, run just before it with the same script, a clean clone of 203c57a took 1974 s and 11792 s, so CI now takes 57 % of that CPU time and 56 % of that wall time. This machine runs CI 1.88 times as fast as the one that took 3803 s and 22219 s for 203c57a, judged by that commit's own `.ci/run` on both. The new CI is within the 45 minutes and 200 CPU-minutes that CI aims at on this machine, but on the slower one it would take about 212 CPU-minutes. The comparator decks, the model's step measurement and the noise bench now take 36 to 58 % of their old CPU time with the same figures, but the converter decks take 63 to 69 %: three recorded attempts that went further (trtol 7 and 5 in place of 3, and device bypass) each moved a code of an input that sits within a few hundredths of an LSB of its transition, and the 22 kit cells on the data and valid pins, which switch once a conversion, still take about a fifth of the converter deck's device load. The profile, the levers and the old and new figures side by side are in doc/design_review.rst (CPU time of the verification). signoff starts the runs in the order of the rows, the locked rows first, so the three whole-converter mismatch runs lead the project's own rows. On 2 cores this CI needs about 57 minutes on this machine and about 106 minutes on the slower one, and the calibration and power stages are estimated in the design review to add more than that budget allows.
 
 ## Set-up
 
