@@ -149,7 +149,7 @@ Monotonic switching was first shown with small custom capacitors and thin-oxide 
 - **Gates kept off the top plates while sampling.** The comparator pair is large for offset (145 um2 a device, about 0.37 pF of gate a side). On the top plates it would take 10 % of the array, shrink the full scale by as much, and return an input-dependent gate charge as INL. Input switches cut the gates off and short them together while sample is high, and join them to the plates after the switches open. The gates then dilute the held signal by 5 to 8 % (D = 1.05 to 1.09), the same for every step, so full scale keeps within 0.5 % of 1.4 V, and the dilution moves to the comparator's offset and noise in the model.
 - **1.8 V devices and a bootstrapped switch.** With inputs from 0.25 to 0.95 V and a 1.5 V supply, a plain nfet_01v8 switch leaves the top of the range with almost no overdrive. Each input is sampled by an nfet_01v8 whose gate a 200 fF MIM lifts to vin plus about 0.9 vdd. Every device is held to |Vgs|, |Vgd| and |Vds| of at most 1.95 V, with the boosted gate-to-body excepted while the channel is inverted. The kit cells driving sample overshoot their rail, so sample reaches the switch through 15 kOhm and 100 fF.
 - **Plate drivers on a 0.7 V rail.** The bottom plates swing between vss and vref, so their drivers run from vref. The kit inverters pull down well, but their pfet_01v8_hvt passes only nanoamps at a 0.7 V rail (3.5 nA at a 0.1 V drop at ss, 0 C), so a pfet_01v8_lvt beside each inverter pulls the plate back to vref. The 256-unit group takes an inv_4. While a large group switches, the top plate dips to within 36 mV of vss at slow (extracted); no junction is forward-biased.
-- **The comparator's common-mode range.** The top plates' common mode falls from 0.6 to about 0.25 V in every conversion, so an offset that moves with common mode becomes a code-dependent error. The preamplifier takes a pfet_01v8_lvt pair with its n-well on vdd, whose body effect keeps it in saturation at 0.25 V at the fast corner, and nfet_01v8_lvt diode loads. The offset moves by at most 0.23 mV over the range (90 seeds over the three corners). The offset is untrimmed, so the converter's offset is the comparator's.
+- **The comparator's common-mode range.** The top plates' common mode falls from 0.6 to about 0.25 V in every conversion, so an offset that moves with common mode becomes a code-dependent error. The preamplifier takes a pfet_01v8_lvt pair with its n-well on vdd, whose body effect keeps it in saturation at 0.25 V at the fast corner, and nfet_01v8_lvt diode loads. The offset moves by at most 0.24 mV over the range (90 seeds over the three corners). The offset is untrimmed, so the converter's offset is the comparator's.
 - **Reference decoupling on chip.** The arrays draw their charge from vref in the first decisions. About 30 pF of stacked MIM on vref (26.4 pF at the capacitor-low corner) keeps the reference within a fraction of an LSB through the 10 Ohm source.
 - **Decisions at the falling edge.** The comparator evaluates while clk is high, and the logic stores each decision and switches its group at the falling edge, which leaves the plates half a period (156 ns) to settle before the next evaluation.
 
