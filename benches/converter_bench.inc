@@ -51,8 +51,8 @@ set num_threads=1
 set xtrtol=3
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference) v(xadc.top_p) v(xadc.top_n)
-* The step ceiling only matters between clock edges, where nothing moves. 20 ns in place of 5 ns
-* gave the same codes and first valid time, and the lowest top plate within 0.3 mV.
+* The step ceiling only matters between clock edges, where nothing moves. 20 ns in place of 5 ns,
+* with xtrtol=3, gave the same codes and first valid time, and the lowest top plate within 0.3 mV.
 tran 1n $&stop_time 0 20n
 
 * LOWEST TOP PLATE IN CONVERSION

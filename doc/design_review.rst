@@ -724,6 +724,21 @@ this machine.
      - identical
      - identical
      - identical
+   * - converter_dc codes in `.ci/run`, 17 inputs
+     - fast, slow at 1.4 V, seeds 1 to 3 at slow
+     - identical
+     - identical
+     - identical
+   * - vdd current in `.ci/run` (uA)
+     - fast, slow at 1.4 V, seeds 1 to 3
+     - 19.250, 9.327, 9.501 / 9.393 / 10.438
+     - 19.238, 9.321, 9.495 / 9.387 / 10.432
+     - 0.1 uA
+   * - Lowest top plate in `.ci/run` (mV)
+     - fast, slow at 1.4 V, seeds 1 to 3
+     - 130.22, 45.74, 38.02 / 35.16 / 30.94
+     - 129.90, 45.67, 38.05 / 34.98 / 30.98
+     - 0.5 mV
    * - vdd current (uA)
      - tt / slow
      - 14.0776 / 9.8496
