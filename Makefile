@@ -30,7 +30,8 @@ build/gds/%.gds: layout/%.py layout/shapes.py
 floorplan: layout
 	$(KLAYOUT_PYTHON) layout/floorplan.py doc/floorplan.png
 
-STIMULUS := benches/stimulus/converter_dc.inc benches/stimulus/converter_sine.inc
+STIMULUS := benches/stimulus/converter_dc.inc benches/stimulus/converter_dc_calibrated.inc \
+	benches/stimulus/converter_sine.inc
 
 cells/sar_cdac.sp: cells/gen_cdac.py
 	$(PYTHON) cells/gen_cdac.py

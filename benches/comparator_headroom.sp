@@ -23,7 +23,8 @@ xconnect_buffer high 0 0 vdd vdd connect sky130_fd_sc_hd__buf_2
 xgate low high 0 0 vdd vdd clk sky130_fd_sc_hd__and2_1
 
 * COMPARATOR AND ITS LOADS
-xdut vdd 0 inp inn connect clk ibias outp outn sar_comparator
+* trim at its middle code: sign high, magnitude zero
+xdut vdd 0 inp inn connect clk ibias vdd 0 0 0 0 0 0 outp outn sar_comparator
 xload_p outp 0 0 vdd vdd outp_buffered sky130_fd_sc_hd__buf_2
 xload_n outn 0 0 vdd vdd outn_buffered sky130_fd_sc_hd__buf_2
 

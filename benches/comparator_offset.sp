@@ -8,7 +8,8 @@ Comparator offset against input common mode
 * COMPARATOR, BIAS AND ARRAYS
 * In the converter's order, so that a seed draws the same mismatch here as in the converter.
 * Each side is driven through 1 kOhm onto its own capacitor array, whose bottom plates sit on vref.
-xdut vdd 0 top_p top_n connect clk ibias outp outn sar_comparator
+* trim at its middle code: sign high, magnitude zero
+xdut vdd 0 top_p top_n connect clk ibias vdd 0 0 0 0 0 0 outp outn sar_comparator
 xbias vdd 0 ibias sar_bias
 xdac_p top_p vref vref vref vref vref vref vref vref vref vref sar_cdac
 xdac_n top_n vref vref vref vref vref vref vref vref vref vref sar_cdac

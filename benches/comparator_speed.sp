@@ -33,7 +33,8 @@ rconnect connect_source connect_in 50
 xconnect_buffer connect_in 0 0 vdd vdd connect sky130_fd_sc_hd__buf_2
 
 * COMPARATOR AND ITS LOADS
-xdut vdd 0 top_p top_n connect clk ibias outp outn sar_comparator
+* trim at its middle code: sign high, magnitude zero
+xdut vdd 0 top_p top_n connect clk ibias vdd 0 0 0 0 0 0 outp outn sar_comparator
 xload_p outp 0 0 vdd vdd outp_buffered sky130_fd_sc_hd__buf_2
 xload_n outn 0 0 vdd vdd outn_buffered sky130_fd_sc_hd__buf_2
 

@@ -1,5 +1,5 @@
 * Sources, converter, loads and run shared by the converter benches. The including deck
-* first defines the input sources inp_source and inn_source and the stop time.
+* first defines the input sources inp_source and inn_source, the stop time and cal_en (0 or 1).
 
 * SUPPLY, REFERENCE, CLOCK AND RESET
 vsupply vdd_source 0 {vdd}
@@ -10,6 +10,8 @@ vclock clk_source 0 pulse(0 {vdd} -0.5n 1n 1n 155.25n 312.5n)
 rclock clk_source clk 50
 vreset rst_source 0 pwl(0 0 0.5u 0 0.501u {vdd})
 rreset rst_source rst_n 50
+vcalibration cal_source 0 {cal_en * vdd}
+rcalibration cal_source cal_en 50
 
 * INPUT IMPEDANCE
 rin_p inp_source inp 1k
@@ -18,7 +20,8 @@ rin_n inn_source inn 1k
 * CONVERTER
 .model sar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sar_logic.vvp"]
 .include $ROOT/cells/sar_adc.sp
-xadc vdd 0 vref inp inn clk rst_n d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid sar_adc
+xadc vdd 0 vref inp inn clk rst_n cal_en d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid trim6 trim5 trim4 trim3 trim2 trim1
++ trim0 sar_adc
 
 * OUTPUT LOADS
 * The data and valid pins drive the next block's inputs, one kit gate each. An inv_1 input
@@ -51,6 +54,7 @@ set num_threads=1
 set xtrtol=3
 save v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference) v(xadc.top_p) v(xadc.top_n)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The step ceiling only matters between clock edges, where nothing moves. 20 ns in place of 5 ns,
 * with xtrtol=3, gave the same codes and first valid time, and the lowest top plate within 0.3 mV.
 tran 1n $&stop_time 0 20n
@@ -69,4 +73,5 @@ let top_plate_min_mv = 1000 * top_low
 echo "top_plate_min_mv = $&top_plate_min_mv"
 wrdata converter.txt v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(valid)
 + v(xadc.sample) v(inp_source) v(inn_source) i(vsupply) i(vreference)
++ v(trim6) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc

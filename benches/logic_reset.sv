@@ -7,14 +7,17 @@ module logic_reset;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       cal_en;
     logic       comp_p = 1'b0, comp_n = 1'b1;
     logic       sample, connect, comp_enable, valid;
     logic [8:0] down_p, down_n;
     logic [9:0] data;
+    logic [6:0] trim;
 
     sar_logic dut (
         .clk         (clk),
         .rst_n       (rst_n),
+        .cal_en      (cal_en),
         .comp_p      (comp_p),
         .comp_n      (comp_n),
         .sample      (sample),
@@ -23,7 +26,8 @@ module logic_reset;
         .down_p      (down_p),
         .down_n      (down_n),
         .data        (data),
-        .valid       (valid)
+        .valid       (valid),
+        .trim        (trim)
     );
 
     always #(CLOCK_PERIOD / 2) clk = !clk;
@@ -61,6 +65,7 @@ module logic_reset;
         judge("down_n", $isunknown(down_n));
         judge("data", $isunknown(data));
         judge("valid", $isunknown(valid));
+        judge("trim", $isunknown(trim));
         if (rst_n === 1'b0 && sample !== 1'b0) begin
             unknown_outputs = unknown_outputs + 1;
             $display("sample = %b at %.3f ns with reset held", sample, $realtime);
@@ -68,18 +73,27 @@ module logic_reset;
     end
 
     // RESET AND CONVERSIONS
-    // The second reset lands in the middle of a conversion, with plates down.
+    // The second reset lands in the middle of a conversion, with plates down and the trim search
+    // under way. cal_en rises in the first run, then falls and rises again to clear and restart
+    // the search.
     initial begin
-        rst_n = 1'b0;
+        rst_n  = 1'b0;
+        cal_en = 1'b0;
         repeat (10) @(posedge clk);
         #(0.3 * CLOCK_PERIOD) rst_n = 1'b1;
-        repeat (5 * CONVERSION) @(posedge clk);
+        repeat (2 * CONVERSION) @(posedge clk);
+        #(0.4 * CLOCK_PERIOD) cal_en = 1'b1;
+        repeat (8 * CONVERSION) @(posedge clk);
+        #(0.4 * CLOCK_PERIOD) cal_en = 1'b0;
+        repeat (2 * CONVERSION) @(posedge clk);
+        #(0.4 * CLOCK_PERIOD) cal_en = 1'b1;
+        repeat (3 * CONVERSION) @(posedge clk);
 
         repeat (9) @(posedge clk);
         #(0.7 * CLOCK_PERIOD) rst_n = 1'b0;
         repeat (6) @(posedge clk);
         #(0.6 * CLOCK_PERIOD) rst_n = 1'b1;
-        repeat (3 * CONVERSION) @(posedge clk);
+        repeat (10 * CONVERSION) @(posedge clk);
 
         #1.0;
         $display("unknown_outputs = %0d", unknown_outputs);

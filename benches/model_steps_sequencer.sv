@@ -1,8 +1,9 @@
 // Stands in for the SAR logic in model_steps and switches the plates in a fixed order.
 `timescale 1ns / 1ps
 module model_steps_sequencer (
-    input  logic [3:0]  pins_in,   // clk, rst_n, comp_p, comp_n
-    output logic [31:0] pins_out   // sample, connect, comp_enable, down_p, down_n, data, valid
+    input  logic [4:0]  pins_in,   // clk, rst_n, cal_en, comp_p, comp_n
+    output logic [27:0] pins_out,  // sample, connect, comp_enable, down_p, down_n, trim
+    output logic [10:0] data_out   // data, valid
 );
 
     // Each hold takes the groups from 8 down to 0, one a cycle, on alternate sides, as a
@@ -19,7 +20,7 @@ module model_steps_sequencer (
     logic       sample = 1'b0, connect = 1'b0;
     logic [8:0] down_p = 9'd0, down_n = 9'd0;
 
-    assign clk = pins_in[3];
+    assign clk = pins_in[4];
 
     // RISING EDGES
     always @(posedge clk) begin
@@ -49,6 +50,8 @@ module model_steps_sequencer (
         end
     end
 
-    assign pins_out = {sample, connect, 1'b0, down_p, down_n, 10'd0, 1'b0};
+    assign pins_out = {sample, connect, 1'b0, down_p, down_n, 7'b1000000};  // trim at its middle code
+    assign data_out = 11'd0;
 
 endmodule
+

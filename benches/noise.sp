@@ -35,7 +35,12 @@ xconnect_buffer high 0 0 vdd vdd connect sky130_fd_sc_hd__buf_2
 xgate clk_in high 0 0 vdd vdd clk sky130_fd_sc_hd__and2_1
 
 * COMPARATOR AND ITS LOADS
-xdut vdd 0 comparator_p comparator_n connect clk ibias outp outn sar_comparator
+* The trim sits at its middle code (sign high, magnitude zero) until the last run, which takes
+* every magnitude bit high.
+vtrim_sign trim_sign 0 {vdd}
+vtrim_magnitude trim_magnitude 0 0
+xdut vdd 0 comparator_p comparator_n connect clk ibias trim_sign trim_magnitude trim_magnitude trim_magnitude
++ trim_magnitude trim_magnitude trim_magnitude outp outn sar_comparator
 xload_p outp 0 0 vdd vdd outp_buffered sky130_fd_sc_hd__buf_2
 xload_n outn 0 0 vdd vdd outn_buffered sky130_fd_sc_hd__buf_2
 
@@ -87,6 +92,8 @@ let finish = 0
 let latch_gate_p = 0
 let latch_gate_n = 0
 let latch_squared = 0
+let comparator_full = 0
+let added = 0
 let index = 0
 
 * KT FROM THE RESISTOR
@@ -187,6 +194,30 @@ let total_mv = 1000 * totals[worst]
 let gate_ff = 1e15 * cg
 let array_pf = 1e12 * ca
 let preamp_pole_mhz = 1e-6 * vecmin(pole)
+
+* NOISE OF THE TRIM
+* The preamplifier again at the worse common mode with the whole magnitude on, against the
+* middle code. The latch and sampling terms stay as they are. Most of the rise comes from the
+* preamplifier gain, which falls by about 5 % with the injected current, not from the trim's
+* own devices: 3 pF on trim_sum left it as it was.
+let worst_cm = 0.25 + 0.35 * worst
+let full_level = 2 * half
+alter vp_source dc = $&worst_cm
+alter vn_source dc = $&worst_cm
+alter vtrim_magnitude dc = $&full_level
+ac lin 1 1k 1k
+let gain = abs((v(xdut.diode_n) - v(xdut.diode_p)) / (v(xdut.gate_p) - v(xdut.gate_n)))
+destroy all
+noise v(xdut.diode_n, xdut.diode_p) vp_source dec 20 10 10g
+let comparator_full = onoise_total / gain
+destroy all
+let total_full = sqrt((comparator_full^2 + latch[worst]^2) * dilution^2 + 2 * kt / ca)
+let added = total_full - totals[worst]
+let trim_noise_mv = 0
+if added > 0
+  let trim_noise_mv = 1000 * added
+end
+let total_full_trim_mv = 1000 * total_full
 echo "comparator_mv = $&comparator_mv"
 echo "latch_mv = $&latch_mv"
 echo "integration_ns = $&integration_ns"
@@ -196,5 +227,7 @@ echo "dilution = $&dilution"
 echo "gate_ff = $&gate_ff"
 echo "array_pf = $&array_pf"
 echo "preamp_pole_mhz = $&preamp_pole_mhz"
+echo "trim_noise_mv = $&trim_noise_mv"
+echo "total_full_trim_mv = $&total_full_trim_mv"
 .endc
 .end

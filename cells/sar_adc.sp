@@ -1,37 +1,45 @@
 * Top level of the converter. The benches include it and define the model sar_ctrl,
 * the d_cosim instance of rtl/sar_logic.sv compiled by make.
 
-.subckt sar_adc vdd vss vref inp inn clk rst_n
+.subckt sar_adc vdd vss vref inp inn clk rst_n cal_en
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid
++ trim6 trim5 trim4 trim3 trim2 trim1 trim0
 
 * COMPARATOR, BIAS AND ARRAYS
 * Mismatch is drawn in instance order, so these come first: the model's block runs place the
 * same blocks first in the same order and draw the same values under the same seed.
-xcomp vdd vss top_p top_n connect comp_clk ibias comp_p comp_n sar_comparator
+xcomp vdd vss top_p top_n connect comp_clk ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 comp_p comp_n
++ sar_comparator
 xbias vdd vss ibias sar_bias
 xdac_p top_p bot_p8 bot_p7 bot_p6 bot_p5 bot_p4 bot_p3 bot_p2 bot_p1 bot_p0 vref sar_cdac
 xdac_n top_n bot_n8 bot_n7 bot_n6 bot_n5 bot_n4 bot_n3 bot_n2 bot_n1 bot_n0 vref sar_cdac
 
-* CLOCK AND RESET INPUT BUFFERS
+* CLOCK, RESET AND CALIBRATION INPUT BUFFERS
 xbuf_clk clk vss vss vdd vdd clk_int sky130_fd_sc_hd__buf_2
 xbuf_rst rst_n vss vss vdd vdd rst_int sky130_fd_sc_hd__buf_2
+xbuf_cal cal_en vss vss vdd vdd cal_int sky130_fd_sc_hd__buf_2
 
 * SAR LOGIC
-ain_bridge [clk_int rst_int comp_p comp_n] [clk_d rst_d comp_p_d comp_n_d] logic_in
-actrl [clk_d rst_d comp_p_d comp_n_d]
+ain_bridge [clk_int rst_int cal_int comp_p comp_n] [clk_d rst_d cal_d comp_p_d comp_n_d] logic_in
+* The outputs are the wrapper's two output ports in order: the analog controls with the trim,
+* then data and valid.
+actrl [clk_d rst_d cal_d comp_p_d comp_n_d]
 + [sample_d connect_d enable_d
 +  dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
++  t6_d t5_d t4_d t3_d t2_d t1_d t0_d
 +  q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d] sar_ctrl
 aout_bridge
 + [sample_d connect_d enable_d
 +  dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
 +  dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d
-+  q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d]
++  q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d valid_d
++  t6_d t5_d t4_d t3_d t2_d t1_d t0_d]
 + [sample_o connect_o enable_o
 +  dp8_o dp7_o dp6_o dp5_o dp4_o dp3_o dp2_o dp1_o dp0_o
 +  dn8_o dn7_o dn6_o dn5_o dn4_o dn3_o dn2_o dn1_o dn0_o
-+  q9_o q8_o q7_o q6_o q5_o q4_o q3_o q2_o q1_o q0_o valid_o] logic_out
++  q9_o q8_o q7_o q6_o q5_o q4_o q3_o q2_o q1_o q0_o valid_o
++  t6_o t5_o t4_o t3_o t2_o t1_o t0_o] logic_out
 
 * The bridges stand for the logic's own output flops, so their delays are set to a
 * typical clock-to-output time rather than left at the 1 ns default.
@@ -71,6 +79,14 @@ xbuf_q2 q2_o vss vss vdd vdd data2 sky130_fd_sc_hd__buf_2
 xbuf_q1 q1_o vss vss vdd vdd data1 sky130_fd_sc_hd__buf_2
 xbuf_q0 q0_o vss vss vdd vdd data0 sky130_fd_sc_hd__buf_2
 xbuf_valid valid_o vss vss vdd vdd valid sky130_fd_sc_hd__buf_2
+* The trim buffers drive the comparator's trim inputs and the trim pins, which are for test.
+xbuf_t6 t6_o vss vss vdd vdd trim6 sky130_fd_sc_hd__buf_2
+xbuf_t5 t5_o vss vss vdd vdd trim5 sky130_fd_sc_hd__buf_2
+xbuf_t4 t4_o vss vss vdd vdd trim4 sky130_fd_sc_hd__buf_2
+xbuf_t3 t3_o vss vss vdd vdd trim3 sky130_fd_sc_hd__buf_2
+xbuf_t2 t2_o vss vss vdd vdd trim2 sky130_fd_sc_hd__buf_2
+xbuf_t1 t1_o vss vss vdd vdd trim1 sky130_fd_sc_hd__buf_2
+xbuf_t0 t0_o vss vss vdd vdd trim0 sky130_fd_sc_hd__buf_2
 
 * COMPARATOR CLOCK GATING
 xgate clk_int comp_enable vss vss vdd vdd comp_clk sky130_fd_sc_hd__and2_1

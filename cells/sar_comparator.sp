@@ -1,4 +1,4 @@
-.subckt sar_comparator vdd vss inp inn connect clk ibias outp outn
+.subckt sar_comparator vdd vss inp inn connect clk ibias trim6 trim5 trim4 trim3 trim2 trim1 trim0 outp outn
 
 * CONTROL INVERTERS
 xconnect_n connect_b connect vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; minimum inverter, it drives only the short switch
@@ -23,6 +23,50 @@ xpair_p diode_p gate_p tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=1
 xpair_n diode_n gate_n tail vdd sky130_fd_pr__pfet_01v8_lvt w=69 l=2.1 nf=6 ad=10 as=13.3 pd=71.3 ps=95
 xload_p diode_p diode_p vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; VEBn near 0.25 V, as far as the pair margin at fast allows, and 30 um2 for under 1 mV of load offset
 xload_n diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* OFFSET TRIM
+* trim6 is the sign and trim5..0 a binary magnitude. Each magnitude bit is a current mirrored
+* from the tail's reference; the bits sum on trim_sum, which the sign steers into diode_p (trip
+* point up) or diode_n (trip point down). The trip point moves by I/gm of the pair, and both
+* follow the bias current, so the step changes little over the corners (about 0.16 to 0.22 mV,
+* against 0.27 mV at most, and 63 steps for over 8.8 mV where it is smallest).
+* The middle code (sign high, magnitude zero) injects nothing.
+* Every bit is made of the same single-finger unit. Bits drawn as one device of 2 to 32 fingers
+* carried 4 to 14 % more or less current a finger than the lone unit, depending on the corner,
+* which put the step at the major carry at 0.26 mV at slow and 0.11 mV at fast.
+xtrim_b0 trim_src0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 ; 6 um long for matching; a 1 um wide unit carried 1/36 of the reference (not the 1/60 of its W/L), so 0.57 um gives 0.24 mV at fast, where the step is largest
+xtrim_b1 trim_src1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xtrim_b2 trim_src2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=4 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xtrim_b3 trim_src3 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=8 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xtrim_b4 trim_src4 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=16 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+xtrim_b5 trim_src5 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=32 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
+* PMOS switches, 1 um long and not lvt: an off switch holds its unit's full drain voltage, and
+* lvt switches of 0.35 um leaked 19 nA at tt into the middle code (0.16 mV) and 4.9 mV at fast.
+* NMOS switches at 0.6 V on the diode node, with body effect, were left with under 0.1 V of
+* overdrive at 1.5 V and cut the current off above a few units.
+xtrim_s0 trim_sum trim0_b trim_src0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, little charge and junction on trim_sum
+xtrim_s1 trim_sum trim1_b trim_src1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_s2 trim_sum trim2_b trim_src2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_s3 trim_sum trim3_b trim_src3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_s4 trim_sum trim4_b trim_src4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_s5 trim_sum trim5_b trim_src5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_to_p diode_p trim6_b trim_sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; the sign switches are a mirrored pair, one junction on each diode node
+xtrim_to_n diode_n trim6 trim_sum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Minimum inverters, each drives one switch gate.
+xtrim_inv6_n trim6_b trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv6_p trim6_b trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv5_n trim5_b trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv5_p trim5_b trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv4_n trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv4_p trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv3_n trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv3_p trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv2_n trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv2_p trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv1_n trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv1_p trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtrim_inv0_n trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtrim_inv0_p trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * STRONGARM LATCH
 * diode_p falls when inp rises, so the latch side driven by diode_p wins and sets outp.

@@ -116,6 +116,40 @@ def offset_plot(runs, target):
     figure.savefig(target, dpi=100)
 
 
+# CALIBRATION
+def signed_trim(code):
+    return code % 64 if code >= 64 else -(code % 64)
+
+
+def calibration_plot(runs, target):
+    figure, (trace, spread) = plt.subplots(1, 2, figsize=SIZE)
+    for corner in CORNERS:
+        samples = sorted((runs / "model_dnl").glob(f"{corner}_sample_*"))
+        for index, path in enumerate(samples[:5]):
+            codes = np.loadtxt(path / "ramp_trims.txt", dtype=int, ndmin=2)[:24, 1]
+            trace.plot(np.arange(1, len(codes) + 1), [signed_trim(code) for code in codes],
+                       color=COLOURS[corner], alpha=0.35, linewidth=0.8,
+                       label=f"model {corner}, 5 seeds" if index == 0 else None)
+        table = np.genfromtxt(runs / "calibration_loop" / corner / "trims.csv", delimiter=",",
+                              names=True, dtype=int)
+        trace.plot(table["conversion"], [signed_trim(code) for code in table["trim"]], "o-",
+                   color=COLOURS[corner], markersize=3, linewidth=1.2,
+                   label=f"transistors {corner}")
+        before = [figure_value(path / "run.log", "untrimmed_offset_range_mv") for path in samples]
+        after = [figure_value(path / "run.log", "calibrated_offset_range_mv") for path in samples]
+        spread.scatter(before, after, s=8, color=COLOURS[corner], label=corner)
+    trace.axvline(6.5, color="grey", linewidth=0.6, linestyle=":")
+    trace.set_xlabel("conversion after rst_n")
+    trace.set_ylabel("trim s (steps)")
+    trace.legend(fontsize=6)
+    spread.axhline(1.0, color="grey", linewidth=0.6, linestyle="--")
+    spread.set_xlabel("largest offset, 0.25-0.6 V, untrimmed (mV)")
+    spread.set_ylabel("same, calibrated (mV)")
+    spread.legend(fontsize=7, title="model, 40 seeds", title_fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="?", default="build/signoff/sar_adc/spec")
@@ -127,6 +161,7 @@ def main(argv=None):
     linearity_plot(runs, out / "datasheet_linearity.png")
     spectrum_plot(runs, out / "datasheet_spectrum.png")
     offset_plot(runs, out / "datasheet_offset.png")
+    calibration_plot(runs, out / "datasheet_calibration.png")
     print(f"LSB is {LSB_V * 1e3:.3f} mV; plots written to {out}")
     return 0
 

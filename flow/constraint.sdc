@@ -32,3 +32,10 @@ set_output_delay -min 0 -clock clk [all_outputs]
 set_input_delay 0 -clock clk [get_ports rst_n]
 set_max_delay 20 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# CALIBRATION ENABLE
+# cal_en is static and enters through a two-flop synchroniser of its own, so it gets the same
+# wire-delay bound as rst_n and no hold check.
+set_input_delay 0 -clock clk [get_ports cal_en]
+set_max_delay 20 -ignore_clock_latency -from [get_ports cal_en]
+set_false_path -hold -from [get_ports cal_en]

@@ -1,6 +1,7 @@
 import os
 
-from shapes import SD, Frame, begin, hwire, label, mos, rect, save, stack, stub, tap, via1, via2, vwire
+from shapes import (SD, Frame, begin, diff_contact, hwire, label, mos, poly_contact, rect, save, stack, stub, tap,
+                    via1, via2, vwire)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds", "sar_comparator.gds")
@@ -29,6 +30,13 @@ TOP_TAP_Y = TAIL_BOTTOM + TAIL_W + 1.2
 DIODE_X = 9.0               # risers of diode_p (left) and diode_n (right)
 SIDE_TAP_X = 15.0
 EDGE_X = 33.3               # vss spines at the ends of the latch channel
+TRIM_ROW = TOP_TAP_Y + 0.625  # trim switches above the top tap, gates up
+UNIT_Y = TRIM_ROW + 5.5     # bottom of the trim current sources, drains down
+UNIT_L = 6.0
+ARRAY_TAP_Y = UNIT_Y + UNIT_L + 1.65
+INVERTER_P = ARRAY_TAP_Y + 0.65  # trim inverters, PMOS gates up and NMOS gates down
+INVERTER_N = INVERTER_P + 4.0
+TOP_VSS_Y = INVERTER_N + 0.95
 
 # TAIL MIRROR AND REFERENCE
 # One diffusion of 22 fingers: ten tail fingers a side of the two reference fingers.
@@ -331,10 +339,144 @@ for side in (-1, 1):
     stack(x, RAIL_Y)
     vwire("met3", x, RAIL_Y, SWITCH_TOP - 2.2)
 
+# OFFSET TRIM
+# The 63 current-source units are islands 0.57 um wide in one row under a single ibias stripe,
+# so the 6 um length runs up the row and the units sit 0.84 um apart. The 32-unit bit takes
+# every other island, bit 0 the centre one, and the other bits mirrored pairs about it.
+UNIT_W = 0.57
+UNIT_PITCH = 0.84
+unit_bits = [5 if p % 2 == 0 else None for p in range(63)]
+unit_bits[31] = 0
+for k in range(1, 16):
+    unit_bits[31 - 2 * k] = unit_bits[31 + 2 * k] = 5 - (k & -k).bit_length()
+unit_x = [(p - 31) * UNIT_PITCH for p in range(63)]
+
+TRIM_TRACKS = ["trim_sum"] + [f"trim_src{bit}" for bit in range(6)]
+track_y = {net: TRIM_ROW + 1.5 + 0.6 * k for k, net in enumerate(TRIM_TRACKS)}
+track_x = {net: [] for net in TRIM_TRACKS}
+
+# units and end dummies
+# The field beside each end unit holds the ibias contact, 0.235 um from both islands, so the
+# dummies sit 0.8 um out instead of at the pitch.
+edge = unit_x[-1] + UNIT_W / 2
+contact_x = edge + 0.32
+dummy_x = edge + 0.8 + UNIT_W / 2
+gate_low, gate_high = UNIT_Y + 0.5, UNIT_Y + 0.5 + UNIT_L
+gate_mid = (gate_low + gate_high) / 2
+drain_y, source_y = UNIT_Y + 0.25, gate_high + 0.25
+for x in unit_x + [-dummy_x, dummy_x]:
+    rect("diff", x - UNIT_W / 2, UNIT_Y, x + UNIT_W / 2, gate_high + 0.5)
+    diff_contact(x, drain_y)
+    diff_contact(x, source_y)
+for x, bit in zip(unit_x, unit_bits):
+    net = f"trim_src{bit}"
+    vwire("met1", x, track_y[net] - 0.16, drain_y + 0.145)
+    via1(x, track_y[net])
+    track_x[net].append(x)
+rect("poly", -contact_x - 0.135, gate_low, contact_x + 0.135, gate_high)
+rect("psdm", -edge - 0.125, UNIT_Y - 0.125, edge + 0.125, gate_high + 0.625)
+rect("lvtn", -dummy_x - UNIT_W / 2 - 0.18, UNIT_Y - 0.18, dummy_x + UNIT_W / 2 + 0.18, gate_high + 0.68)
+
+# ibias from the tail's gate bar, drawn on past its last finger, to both ends of the stripe
+for side in (-1, 1):
+    x = side * contact_x
+    poly_contact(x, gate_mid)
+    stack(x, gate_mid)
+    hwire("met1", side * (tail_width / 2 - 1.5), x + side * 0.16, tail["gate_y"], 0.31)
+    stack(x, tail["gate_y"])
+    vwire("met3", x, tail["gate_y"], gate_mid)
+
+# dummies, every terminal on a vdd spine down to the top tap
+spine = (dummy_x + UNIT_W / 2 + 0.175, dummy_x + UNIT_W / 2 + 0.755)
+for side in (-1, 1):
+    x = side * dummy_x
+    rect("poly", x - side * (UNIT_W / 2 + 0.13), gate_low, side * (spine[0] + 0.28), gate_high)
+    rect("psdm", x - UNIT_W / 2 - 0.125, UNIT_Y - 0.125, x + UNIT_W / 2 + 0.125, gate_high + 0.625)
+    poly_contact(side * (spine[0] + 0.145), gate_mid)
+    rect("met1", x - side * 0.145, drain_y - 0.145, side * spine[1], drain_y + 0.145)
+    rect("met1", side * spine[0], TOP_TAP_Y, side * spine[1], ARRAY_TAP_Y + 0.145)
+    hwire("met1", side * (tail_width / 2 - 0.5), side * spine[1], TOP_TAP_Y)
+
+# sources and the tap above them
+rect("met1", -spine[1], source_y - 0.145, spine[1], ARRAY_TAP_Y + 0.145)
+tap("n", -tail_width / 2, ARRAY_TAP_Y - 0.25, tail_width / 2, ARRAY_TAP_Y + 0.25)
+
+# switches
+# The sign pair sits mirrored under the diode risers, each sharing its trim_sum strip with a bit
+# switch, and the other four bits share two diffusions between them. Every source strip lies
+# under a 32-unit island, whose riser stops at the top track, so the switch risers pass below it.
+switches = [
+    (Frame(-DIODE_X - 0.28, TRIM_ROW), 0.56, ["trim6_b", "trim5_b"], ["diode_p", "trim_sum", "trim_src5"]),
+    (Frame(-4.54, TRIM_ROW), 0.68, ["trim3_b", "trim2_b"], ["trim_src3", "trim_sum", "trim_src2"]),
+    (Frame(0.5, TRIM_ROW), 0.68, ["trim1_b", "trim0_b"], ["trim_src1", "trim_sum", "trim_src0"]),
+    (Frame(DIODE_X + 0.28, TRIM_ROW, True), 0.56, ["trim6", "trim4_b"], ["diode_n", "trim_sum", "trim_src4"]),
+]
+gate_x = {}
+for frame, sd, gates, columns in switches:
+    device = mos(frame, "p", 0.42, 1.0, gates, columns, None, lvt=False, sd=sd)
+    for x, net in zip(device["x"], columns):
+        if net in track_y:
+            vwire("met1", x, TRIM_ROW + 0.1, track_y[net] + 0.16)
+            via1(x, track_y[net])
+            track_x[net].append(x)
+    for x, net in zip(device["fingers"], gates):
+        stack(x, device["gate_y"])
+        gate_x[net] = x
+switch_gate_y = device["gate_y"]
+for net, xs in track_x.items():
+    hwire("met2", min(xs) - 0.16, max(xs) + 0.16, track_y[net])
+label("met2", "trim_sum", 0.0, track_y["trim_sum"])
+
+# diode risers up across the tail to the sign switches
+for side, net in ((-1, "diode_p"), (1, "diode_n")):
+    upper = pair["upper"]["tracks"][net]
+    vwire("met3", side * DIODE_X, (upper.bottom + upper.top) / 2, TRIM_ROW + 0.21)
+    stack(side * DIODE_X, TRIM_ROW + 0.21)
+
+# inverters, each over the switch gate it drives
+OUT_Y = INVERTER_P + 1.9    # via stacks of the inverter outputs
+JOG_Y = INVERTER_P + 2.5    # trim6 across to the diode_n sign switch
+inverters = []
+for bit, direction in ((6, -1), (5, 1), (3, -1), (2, 1), (1, -1), (0, 1), (4, 1)):
+    out = gate_x[f"trim{bit}_b"]
+    x0 = out - direction * 0.4
+    gates = [f"trim{bit}"]
+    p = mos(Frame(x0, INVERTER_P, direction < 0), "p", 0.84, 0.15, gates, [f"trim{bit}_b", "vdd"], "vdd", **LOGIC)
+    n = mos(Frame(x0, INVERTER_N, direction < 0, True), "n", 0.42, 0.15, gates, [f"trim{bit}_b", "vss"], "vss", **LOGIC)
+    inverters += [p, n]
+    finger = p["fingers"][0]
+    vwire("met1", finger, p["gate_y"] - 0.155, n["gate_y"] + 0.155)
+    label("met1", f"trim{bit}", finger, (p["gate_y"] + n["gate_y"]) / 2)
+    vwire("met1", out, INVERTER_P + 0.4, INVERTER_N - 0.2)
+    stack(out, OUT_Y)
+    vwire("met3", out, switch_gate_y, OUT_Y)
+    rect("met1", n["bus"].left, n["bus"].bottom, n["bus"].right, TOP_VSS_Y)
+    if bit == 6:
+        via1(finger, JOG_Y)
+        hwire("met2", finger, gate_x["trim6"], JOG_Y)
+        via2(gate_x["trim6"], JOG_Y)
+        vwire("met3", gate_x["trim6"], switch_gate_y, JOG_Y)
+
+# One implant over each inverter row, as the gaps between neighbours are under 0.38 um.
+left = min(device["box"].left for device in inverters)
+right = max(device["box"].right for device in inverters)
+rect("psdm", left - 0.125, INVERTER_P - 0.125, right + 0.125, INVERTER_P + 0.965)
+rect("nsdm", left - 0.125, INVERTER_N - 0.545, right + 0.125, INVERTER_N + 0.125)
+
+# vss at the top, from the bottom rail on met3 at both ends
+tap("p", -EDGE_X - 0.25, TOP_VSS_Y - 0.25, EDGE_X + 0.25, TOP_VSS_Y + 0.25)
+for side in (-1, 1):
+    x = side * EDGE_X
+    stack(x, RAIL_Y)
+    stack(x, TOP_VSS_Y)
+    vwire("met3", x, RAIL_Y, TOP_VSS_Y)
+
 # N-WELL
-# Tail row, pair rows and latch row; the switches sit in the notches between them.
+# Tail row, pair rows and latch row; the switches sit in the notches between them. The trim rows
+# share the tail's well up to the inverter PMOS.
 rect("nwell", -tail_width / 2 - 0.5, ROW2 + PAIR_W + 0.2, tail_width / 2 + 0.5, TOP_TAP_Y + 0.6)
 rect("nwell", -SIDE_TAP_X - 1.0, WELL_TAP_Y - 0.5, SIDE_TAP_X + 1.0, ROW2 + PAIR_W + 1.0)
 rect("nwell", -32.9, PMOS_BOTTOM - 0.9, 32.9, WELL_TAP_Y + 0.45)
+rect("nwell", -tail_width / 2 - 0.5, TOP_TAP_Y, tail_width / 2 + 0.5, INVERTER_P + 2.0)
 
 save(GDS)

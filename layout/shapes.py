@@ -189,6 +189,21 @@ def mos(frame, kind, w, lengths, gates, columns, bus, tracks=None, lvt=True, gat
     }
 
 
+def diff_contact(x, y):
+    """One licon and mcon on a diffusion, with the li between them."""
+    rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def poly_contact(x, y):
+    """One licon on poly up to a met1 pad; the poly itself is the caller's."""
+    rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    rect("li", x - 0.165, y - 0.125, x + 0.165, y + 0.125)
+    rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return rect("met1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
 def tap(kind, x1, y1, x2, y2):
     """Substrate or well tap with contacts along its longer side, joined on li and met1."""
     rect("tap", x1, y1, x2, y2)

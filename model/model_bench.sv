@@ -6,27 +6,32 @@ module model_bench;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
+    logic       cal_en;
     real        vinp = 0.6, vinn = 0.6;
     logic       sample, valid;
     logic [9:0] data;
+    logic [6:0] trim;
 
     sar_adc_model converter (
         .clk   (clk),
         .rst_n (rst_n),
         .vinp  (vinp),
         .vinn  (vinn),
+        .cal_en(cal_en),
         .sample(sample),
         .data  (data),
-        .valid (valid)
+        .valid (valid),
+        .trim  (trim)
     );
 
     always #(CLOCK_PERIOD / 2) clk = !clk;
 
     // INPUTS
-    // Line k of the input file holds the common mode and the difference of conversion k.
-    // The first conversion after reset gives no valid, so it converts line 0 as well.
-    string  input_file, code_file;
-    integer inputs, codes, fields, count, written;
+    // Line k of the input file holds the common mode and the difference of the conversion that
+    // gives the k-th valid code. A conversion without valid converts its line again.
+    string  input_file, code_file, trim_file;
+    integer inputs, codes, trims, fields, count, written;
+    integer calibration;
     real    common_mode [$];
     real    difference [$];
     real    level_cm, level_difference;
@@ -34,6 +39,14 @@ module model_bench;
     initial begin
         if (!$value$plusargs("inputs=%s", input_file)) $fatal(1, "no +inputs file");
         if (!$value$plusargs("codes=%s", code_file)) $fatal(1, "no +codes file");
+        if (!$value$plusargs("cal_en=%d", calibration)) calibration = 0;
+        if (calibration != 0 && calibration != 1) $fatal(1, "+cal_en is 0 or 1, not %0d", calibration);
+        cal_en = calibration;
+        trims  = 0;
+        if ($value$plusargs("trims=%s", trim_file)) begin
+            trims = $fopen(trim_file, "w");
+            if (trims == 0) $fatal(1, "cannot open %s", trim_file);
+        end
         inputs = $fopen(input_file, "r");
         if (inputs == 0) $fatal(1, "cannot open %s", input_file);
         while (!$feof(inputs)) begin
@@ -53,16 +66,23 @@ module model_bench;
         #(3.3 * CLOCK_PERIOD) rst_n = 1'b1;
     end
 
-    integer tracks = 0;
-    integer line;
-
     always @(posedge sample) begin
-        line = tracks == 0 ? 0 : tracks - 1;
-        if (line < count) begin
-            vinp = common_mode[line] + difference[line] / 2;
-            vinn = common_mode[line] - difference[line] / 2;
+        if (written < count) begin
+            vinp = common_mode[written] + difference[written] / 2;
+            vinn = common_mode[written] - difference[written] / 2;
         end
-        tracks = tracks + 1;
+    end
+
+    // TRIMS
+    // The falling edge of cycle 14 is the fifteenth after sample rises. data and valid are loaded
+    // by then, and the trim still holds the code of this conversion's decisions.
+    integer falls = -1;  // falling edges since sample rose
+
+    always @(posedge sample) falls = 0;
+
+    always @(negedge clk) begin
+        if (falls >= 0) falls = falls + 1;
+        if (falls == 15 && trims != 0) $fwrite(trims, "%0d %0d\n", valid, trim);
     end
 
     // CODES
@@ -72,6 +92,7 @@ module model_bench;
             written = written + 1;
             if (written == count) begin
                 $fclose(codes);
+                if (trims != 0) $fclose(trims);
                 $finish;
             end
         end

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from sarmeas.waveform import DATA_BITS, WaveformError
+from sarmeas.waveform import DATA_BITS, TRIM_BITS, WaveformError
 
 # valid rises on a clock edge and the data settled on the same edge, so the bits are
 # read a quarter period later, well inside the one-cycle strobe.
@@ -16,6 +16,7 @@ class Conversion:
     sample_time: float     # end of track, when the top plates were isolated
     input_v: float         # differential source voltage at that instant
     code: int
+    trim: int              # comparator trim code when the data were read
 
 
 def crossings(time, signal, threshold, rising):
@@ -26,6 +27,14 @@ def crossings(time, signal, threshold, rising):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def word(wave, bits, time, threshold):
+    """The binary word of the named pins at that time, most significant first."""
+    value = 0
+    for name in bits:
+        value = 2 * value + int(np.interp(time, wave.time, wave[name]) > threshold)
+    return value
 
 
 def conversions(wave, vdd):
@@ -42,12 +51,9 @@ def conversions(wave, vdd):
         read_time = strobe + READ_DELAY_S
         if read_time > wave.time[-1]:
             raise WaveformError(f"waveform ends before the data of the strobe at {strobe:.4g} s")
-        code = 0
-        for name in DATA_BITS:
-            level = np.interp(read_time, wave.time, wave[name])
-            code = 2 * code + int(level > threshold)
+        code = word(wave, DATA_BITS, read_time, threshold)
         sample_time = earlier[-1]
         results.append(Conversion(sample_time=sample_time,
                                   input_v=float(np.interp(sample_time, wave.time, source)),
-                                  code=code))
+                                  code=code, trim=word(wave, TRIM_BITS, read_time, threshold)))
     return results

@@ -14,9 +14,9 @@ from sarmeas.waveform import WaveformError, read
 WAVEFORM_FILE = "converter.txt"
 
 
-def expected_inputs(bench):
-    levels = stimulus.dc_levels() if bench == "converter_dc" else stimulus.sine_levels()
-    return levels[stimulus.SETTLING_CONVERSIONS:]
+def expected_inputs(bench, settling=stimulus.SETTLING_CONVERSIONS, inputs=stimulus.DC_INPUTS_V):
+    levels = stimulus.dc_levels(settling, inputs) if bench == "converter_dc" else stimulus.sine_levels()
+    return levels[settling:]
 
 
 def check_inputs(results, expected):
@@ -38,18 +38,19 @@ def average_current(wave, name, start, stop):
     return -np.trapezoid(current, time) / (time[-1] - time[0])
 
 
-def figures(bench, folder, vdd):
+def figures(bench, folder, vdd, settling=stimulus.SETTLING_CONVERSIONS, inputs=stimulus.DC_INPUTS_V):
     wave = read(Path(folder) / WAVEFORM_FILE)
     results = decode.conversions(wave, vdd)
-    check_inputs(results, expected_inputs(bench))
+    check_inputs(results, expected_inputs(bench, settling, inputs))
     fit = linearity.endpoint_fit([r.input_v for r in results], [r.code for r in results])
     values = {
         "code_error_lsb": fit.code_error_lsb,
         "gain_error_pct": fit.gain_error_pct,
         "offset_error_lsb": fit.offset_error_lsb,
+        "offset_error_abs_lsb": abs(fit.offset_error_lsb),
     }
     if bench == "converter_dc":
-        start = stimulus.conversion_start(stimulus.SETTLING_CONVERSIONS)
+        start = stimulus.conversion_start(settling)
         stop = start + len(results) * CONVERSION_S
         values["vdd_current_ua"] = average_current(wave, "supply_current", start, stop) * 1e6
         values["vref_current_ua"] = average_current(wave, "reference_current", start, stop) * 1e6

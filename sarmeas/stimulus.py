@@ -21,6 +21,11 @@ EDGE_S = 1e-9
 RESET_RELEASE_S = 0.5e-6
 FIRST_TRACK_S = 4 * CLOCK_PERIOD_S
 SETTLING_CONVERSIONS = 1
+# With calibration on, the trim search takes the cycle-15 decisions of the first six
+# conversions, and valid stays low until it has ended. The calibrated run is judged on the
+# offset of the endpoint fit alone, so it converts the endpoints and three inputs near zero.
+CALIBRATED_SETTLING_CONVERSIONS = 6
+CALIBRATED_DC_INPUTS_V = [0.0, 10 * LSB_V, -10 * LSB_V, 0.65, -0.65]
 
 
 def conversion_start(index):
@@ -28,9 +33,9 @@ def conversion_start(index):
     return FIRST_TRACK_S + index * CONVERSION_S
 
 
-def dc_levels():
-    """Differential input of every conversion of the DC bench, the settling one first."""
-    return [DC_INPUTS_V[0]] * SETTLING_CONVERSIONS + list(DC_INPUTS_V)
+def dc_levels(settling=SETTLING_CONVERSIONS, inputs=DC_INPUTS_V):
+    """Differential input of every conversion of the DC bench, the settling ones first."""
+    return [inputs[0]] * settling + list(inputs)
 
 
 def sine_levels(seed=SINE_SEED):
@@ -72,6 +77,9 @@ def write_all(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "converter_dc.inc").write_text(deck_text("converter_dc", dc_levels()))
+    (folder / "converter_dc_calibrated.inc").write_text(
+        deck_text("converter_dc_calibrated",
+                  dc_levels(CALIBRATED_SETTLING_CONVERSIONS, CALIBRATED_DC_INPUTS_V)))
     (folder / "converter_sine.inc").write_text(deck_text("converter_sine", sine_levels()))
 
 

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 
 DATA_BITS = [f"d{bit}" for bit in range(9, -1, -1)]
+TRIM_BITS = [f"trim{bit}" for bit in range(6, -1, -1)]
 COLUMNS = DATA_BITS + ["valid", "sample", "inp_source", "inn_source", "supply_current",
-                       "reference_current"]
+                       "reference_current"] + TRIM_BITS
 
 
 class WaveformError(Exception):

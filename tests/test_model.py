@@ -13,6 +13,10 @@ def binary_parameters():
     parameters.update({"offset_cm025": 0.0, "offset_cm035": 0.0, "offset_cm045": 0.0,
                        "offset_cm060": 0.0, "dilution": 1.06, "array_c": 1.0,
                        "noise_rms": 0.0, "temperature": 27.0})
+    for bit in range(6):
+        parameters[f"trim_step_{bit}"] = 0.2e-3 * 2**bit
+    parameters.update({"trim_negative": 1.0, "trim_cm035": 0.99, "trim_cm045": 0.98,
+                       "trim_cm060": 0.96})
     return parameters
 
 

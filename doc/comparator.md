@@ -11,6 +11,7 @@ The comparator is a static preamplifier followed by a clocked StrongARM latch an
 - The latch is a PMOS-input StrongARM whose input gates are the preamplifier outputs. clk high is evaluate. In reset the tail switch is off and the latch outputs and the nodes under the input devices are cleared to vss.
 - Each latch output drives one inverter and the inverters drive a NAND SR latch, so outp and outn keep the last decision while clk is low.
 - Two pfet_01v8_lvt devices with source and drain on clk_b hang on the preamplifier outputs and cancel the latch kickback (see below).
+- A 6-bit current DAC mirrored from ibias injects into one diode node or the other and trims the offset (see Offset trim).
 
 outp high means that v(inp) > v(inn) was decided. A higher inp starves its pair device, so diode_p falls, the latch input on diode_p conducts more, and the latch output set rises first and sets outp.
 
@@ -23,6 +24,7 @@ outp high means that v(inp) > v(inn) was decided. A higher inp starves its pair 
 | connect | input | high joins the gates to the top plates, low shorts them together |
 | clk | input | high evaluates, low resets the StrongARM latch |
 | ibias | input | drain and gate of the reference diode, 1 uA sunk by the bias block |
+| trim6 to trim0 | input | offset trim: trim6 the sign, trim5 to trim0 a binary magnitude, 7'b1000000 the middle code |
 | outp, outn | output | SR latch outputs at vdd level, valid while clk is low |
 
 ### Kickback cancellation
@@ -137,12 +139,43 @@ At fast and 0.6 V the trip points stayed exactly the same with the first decisio
 
 We keep hysteresis_mv under 0.14 mV (0.1 LSB) at every corner. The memory moves each threshold by half that difference with the previous bit, a code-dependent error like hold droop and reference settling, which the DC code budget gives 0.1 LSB each. The fast corner uses 62 % of it.
 
+## Offset trim
+
+The trim moves the trip point by injecting a current into one of the diode loads. Each magnitude bit is a set of pfet_01v8_lvt units of 0.57/6 um with their gates on ibias, so the current follows the tail current, and the pair's gm follows it too. The step is then a fixed fraction of the reference current over the pair's gm and changes little over the corners. The bits sum on trim_sum, and two sign switches steer it into diode_p (trip point up) or diode_n (trip point down). With the magnitude at zero nothing is injected, so the middle code leaves the comparator as it was.
+
+- All bits are built from the same single-finger unit (m = 1 to 32 in the schematic, 63 islands in the layout). Bits drawn as one device of 2 to 32 fingers carried 4 to 14 % more or less current a finger than the lone unit, depending on the corner, which moved the major carry to 1.5 and 0.5 of a mean step.
+- The bit and sign switches are pfet_01v8 of 0.42/1 um, not lvt. An off switch holds the full drain voltage of its unit, and lvt switches of 0.35 um leaked 19 nA at tt into the middle code (0.16 mV) and moved it by 4.9 mV at fast.
+- NMOS switches were tried first. At 0.6 V on the diode node and with body effect they kept under 0.1 V of overdrive at 1.5 V and cut the current off above a few units.
+- Seven minimum inverters give the switches their active-low gates.
+
+With every magnitude bit on, 0.7 uA lifts one diode node by about 13 mV and lowers the preamplifier gain by about 5 %, so the trim's shift grows by 4 to 9 % from 0.25 to 0.6 V common mode.
+
+comparator_trim finds, at each of the 128 codes, the input difference that balances diode_p and diode_n with the latch in reset (two operating points a code), which gives the shape of the trim. It then bisects the clocked trip point at the middle code and at full trim of either sign, which gives the scale, as in comparator_offset. The balance and the clocked span agree within 0.4 %. trim_steps, the block run of the model, takes the same balance at the middle code, at each bit alone, at full trim at the four common modes and at code 63, and prints each bit's step, the ratio of the negative to the positive span and the span's change with common mode.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| trim_step_mv, largest step between adjacent codes (mV) | 0.191 | 0.161 | 0.233 | 0.27 |
+| trim_range_mv, smaller full-trim shift (mV) | 11.90 | 9.99 | 14.61 | at least 8.8 |
+| trim_smallest_step, in mean steps | 0.965 | 0.930 | 0.966 | at least -0.5 |
+| trim_middle_mv, trip point at the middle code (mV) | -0.067 | -0.043 | -0.092 | |
+| trim_cm_shift_mv, full-trim shift over 0.25 to 0.6 V (mV) | 0.73 | 0.86 | 0.53 | |
+| trim_noise_mv, rise of total_mv with full trim (mV) | 0.0072 | 0.0091 | 0.0060 | 0.02 |
+
+These come from `signoff sim signoff/sar_adc.toml comparator_trim noise --corner tt,slow,fast --samples 0` on the extracted netlist. The trim is monotonic at every code at each corner, since the smallest step is over nine tenths of the mean. The range sets the step: at slow an 11 % smaller unit would still reach 8.8 mV, and at fast a 16 % larger one would still step under 0.27 mV.
+
+Most of the noise rise comes from the gain, which falls by about 5 % with the injected current, and not from the trim's own devices: 3 pF on trim_sum, which filters their noise well below the preamplifier's 17 MHz pole, left the figure as it was (schematic, scratch copy).
+
+The units are 3.4 um2 each, so their current sigma is about 9 % a unit from the kit's AVT. At the major carry, where the 32-unit bit replaces the 31 units below it, the step then has a sigma of about 0.7 of a mean step, which could make the trim non-monotonic by up to a step on some seeds. The trim bench runs without mismatch. A step back at one code only lets the calibration settle one step off there, which the residual rows would show.
+
 ## Layout
 
 ![Comparator layout](comparator_layout.png)
 
-layout/sar_comparator.py draws every device directly with klayout.db and wires it by hand-written coordinates (`make layout`, build/gds/sar_comparator.gds). The drawing primitives it shares with the bias block are in layout/shapes.py, and layout/render_png.py draws the picture above from the GDS. The cell is 67.35 um by 60.15 um (4051 um2). The p side is on the left of a vertical mirror axis, and the rows are, from the top:
+layout/sar_comparator.py draws every device directly with klayout.db and wires it by hand-written coordinates (`make layout`, build/gds/sar_comparator.gds). The drawing primitives it shares with the bias block are in layout/shapes.py, and layout/render_png.py draws the picture above from the GDS. The cell is 67.35 um by 79.30 um (5341 um2). The offset trim takes the top 19.15 um, above the tail's well tap, and everything below it is drawn as it was before the trim, when the cell was 67.35 um by 60.15 um (4051 um2). The p side is on the left of a vertical mirror axis, and the rows are, from the top:
 
+- The trim inverters, PMOS gates up and NMOS gates down across a short channel where the trim0 to trim6 pins are labelled. A substrate tap along the top edge is tied to the vss rail by a met3 riser at each end of the cell.
+- The trim current sources, 63 unit islands and two dummies in one row under a single ibias gate stripe, with their sources on a vdd rail and well tap above them and their drains down to six met2 tracks.
+- The trim switches, gates up, just over the tail's well tap, with the trim_sum track above them.
 - The tail row, one pfet_01v8_lvt diffusion of 22 fingers of 10/2 um with the two xreference fingers at the centre and ten xtail fingers each side. The gates join on the ibias bar under the row.
 - Two rows of the input pair, eight fingers of 8.625/2.1 um each (8 x 8.625 = 69 um a side). The upper row is A B B A with its gates down and the lower row B A A B with its gates up, two fingers a unit sharing a drain, so the pair is common-centroid in both directions. Each row ends in a dummy finger with every terminal on vdd. The gate_p and gate_n tracks run between the rows, and each net has two short and two long risers.
 - The input switches and xshort beside the pair, outside its n-well, each at the end of its gate track with its own substrate tap.
@@ -151,24 +184,29 @@ layout/sar_comparator.py draws every device directly with klayout.db and wires i
 
 The loads and the cross-coupled devices are two fingers each, so the two sides share orientation. The offset sensitivity run above ranks the pair, the loads, the latch inputs, the cancelling devices and the cross-coupled PMOS, and all five are mirrored about the one axis with like wiring. Couplings between the latch nodes that differed by a tenth of a femtofarad from side to side gave the first clean layout a trip point of -1.9 mV, so the set, reset, outp and outn tracks now run between vss shields and every riser of a pair runs past both tracks (doc/failures/comparator-layout-latch-output-coupling.md).
 
+Each trim unit is an island of 0.57/6 um, so its length runs up the row, and the islands sit 0.84 um apart (52.65 um for the 63 units). The 32-unit bit takes every other island and bit 0 the centre one. Bits 4 to 1 fill the remaining islands in mirrored pairs, in the order 4 3 4 2 4 3 4 1 4 3 4 2 4 3 4 outwards from the centre, so every bit has its centroid at the centre of the row and is spread along its whole length. All units face the same way and have a neighbour 0.27 um away on both sides, except the two end units, whose outer neighbour is a dummy 0.8 um out because the field between holds the ibias contact of the stripe. A met3 riser at each end brings ibias to that contact from the tail's gate bar. Each dummy has its gate, drain and source on a vdd spine, so LVS drops it as it drops the pair dummies.
+
+The sign switches xtrim_to_p and xtrim_to_n are a mirrored pair under the diode risers, which now run on up across the tail to them. Each shares its trim_sum strip with one bit switch, and the other four bit switches sit in two diffusions between them. Every switch source strip lies under a 32-unit island, whose riser stops at the top track, so the risers from the switches pass under those of the array. The inverters sit over the switch gates they drive and reach them on met3 across the array, and no trim net comes near gate_p or gate_n. Both diode risers now cross both pair rows whole, which evens their couplings to the two gates (5.90 fF from gate_p to diode_p and from gate_n to diode_n, 1.44 fF across) and adds 2.8 fF to each diode node. Every trim net couples to diode_p and to diode_n alike, by at most 0.03 fF. The 3.6 fF of trim_sum lands on whichever diode node the sign selects.
+
 Wiring capacitance from the extracted netlist (`signoff extract signoff/comparator.toml sar_comparator`, all wiring capacitors on the net), against the estimates that the schematic carried before the block was drawn:
 
 | Node | p side (fF) | n side (fF) | Estimate before drawing (fF) |
 |---|---|---|---|
-| gate_p, gate_n | 24.79 | 25.01 | 5 |
-| diode_p, diode_n | 32.89 | 32.79 | 5 |
+| gate_p, gate_n | 25.20 | 25.14 | 5 |
+| diode_p, diode_n | 35.67 | 35.66 | 5 |
 | stack_p, stack_n | 9.15 | 9.14 | |
 | set, reset | 19.20 | 19.23 | 2 |
-| tail | 56.26 | | 5 |
+| tail | 57.16 | | 5 |
 | latch_tail | 11.58 | | |
+| trim_sum | 3.64 | | |
 
-The whole cell carries 519.6 fF of wiring. The diode and latch nodes carry several times the estimate, so the extracted decision is slower than the schematic's (see Results).
+The whole cell carries 716.5 fF of wiring, against 519.6 fF before the offset trim. The diode and latch nodes carry several times the estimate, so the extracted decision is slower than the schematic's (see Results).
 
-signoff/comparator.toml signs the block off on its own, with the bias block (also drawn, see Bias generator) beside it and its own comparator_speed bench (benches/comparator_speed_drawn.sp): each input through 1 kOhm onto a 48.5 um square cap_mim_m3_1 (about 4.7 pF), the clock and connect through kit cells fed through 50 Ohm with 1 ns edges, and the outputs into kit buffers. `signoff run signoff/comparator.toml` ends SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match (38 devices and 9 ports), and decision_ns of 3.68, 7.22 and 3.06 ns at tt, slow and fast against 30 ns. The planted layout fault tests/faults/comparator_layout_pair_finger_swapped.patch takes one drain strip of xpair_p to diode_n, and LVS fails on it.
+signoff/comparator.toml signs the block off on its own, with the bias block (also drawn, see Bias generator) beside it and its own comparator_speed bench (benches/comparator_speed_drawn.sp): each input through 1 kOhm onto a 48.5 um square cap_mim_m3_1 (about 4.7 pF), the clock and connect through kit cells fed through 50 Ohm with 1 ns edges, and the outputs into kit buffers. `signoff run signoff/comparator.toml` ends SIGNOFF PASS: no DRC violation in KLayout's deck or Magic's full rules, an LVS match (66 devices and 16 ports), and decision_ns of 3.68, 7.22 and 3.06 ns at tt, slow and fast against 30 ns, as before the trim was drawn. With the trim at its middle code the bench's trip points lie within 0.05 mV of zero at every corner. The planted layout fault tests/faults/comparator_layout_pair_finger_swapped.patch takes one drain strip of xpair_p to diode_n, and LVS fails on it.
 
 ## Results
 
-Schematic columns are `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast` before the block was drawn: the offset, speed and headroom rows with the estimated wire loads, the noise and hysteresis rows after they had been dropped. Extracted columns are the same command with the comparator and the bias block drawn (`parasitics = "c"`). Offset statistics are over the offset rows' 30 fixed seeds (the extracted columns from `signoff run signoff/sar_adc.toml` with the comparator first in the bench); see Offset for a 100-seed draw at slow. The bias block supplies ibias throughout.
+These columns were made before the offset trim was added, and the benches hold the trim at its middle code since. The figures of the block with the trim drawn are in the Offset trim section and in the README's table of the last CI run. Schematic columns are `signoff sim signoff/sar_adc.toml BENCH --corner tt,slow,fast` before the block was drawn: the offset, speed and headroom rows with the estimated wire loads, the noise and hysteresis rows after they had been dropped. Extracted columns are the same command with the comparator and the bias block drawn (`parasitics = "c"`). Offset statistics are over the offset rows' 30 fixed seeds (the extracted columns from `signoff run signoff/sar_adc.toml` with the comparator first in the bench); see Offset for a 100-seed draw at slow. The bias block supplies ibias throughout.
 
 | Figure | tt schematic | tt extracted | slow schematic | slow extracted | fast schematic | fast extracted | Limit |
 |---|---|---|---|---|---|---|---|
@@ -216,6 +254,7 @@ The supply current at tt, with the bias block, the clock gate and the output buf
 - comparator_offset bisects the trip point of v(inp) - v(inn) at 0.25, 0.35, 0.45 and 0.6 V in 12 decisions each, within plus or minus 25 mV. Every decision is its own transient in which connect rises at 5 ns and clk 75 ns later, so connect toggles once per decision. The inputs come through 1 kOhm onto a sar_cdac each.
 - comparator_speed finds the trip point at 0.25 and 0.6 V in the same way and then times four decisions at 1.2 mV either side of it. A first decision on 20 mV the other way makes sure that the timed one moves the SR latch.
 - comparator_headroom sweeps the common mode at DC with the gates joined and the latch in reset. VSDsat comes from replica devices biased from the block's nodes through voltage-controlled sources, so the replicas must follow xtail and xpair_p.
+- comparator_trim and trim_steps drive the trim pins from one code source through B sources that take its bits (see Offset trim). The calibration benches are described in the SAR logic note and the datasheet.
 - comparator_hysteresis bisects the trip point at 0.25 and 0.6 V in 16 decisions, each after a first decision on 100 mV either way in the same transient (see Decision memory). It reads only the comparator's ports, so it runs unchanged on the extracted netlist.
 - noise runs .noise with `option sparse`, because KLU breaks .noise, and one transient a common mode for the latch's integration time. Its latch copy must follow xlatch_tail, xlatch_in_p, xcross_pp and xcross_np.
 - offset_sensitivity is a design run outside CI (`make offset-sensitivity`, slow only). Its device list, models and matching constants are typed in its control section and must follow the cell.

@@ -12,11 +12,21 @@ While the logic holds down_p[i] high, group i of side p is on vss and its top pl
 
     top_p = held_p - sum_i down_p[i] * step_p[i]
 
-At each rising clock edge while comp_enable is high, the comparator decides
+At each rising clock edge while comp_enable and connect are high, the comparator decides
 
-    comp_p = [ top_p - top_n - D * (Vos(vcm) + noise * z) > 0 ],   vcm = (top_p + top_n) / 2
+    comp_p = [ top_p - top_n - D * (Vos(vcm) + Vtrim(trim, vcm) + noise * z) > 0 ],   vcm = (top_p + top_n) / 2
 
-and holds the result until the next decision, like the SR latch. x, y and z are unit Gaussian draws from a seeded generator. Vos is linear between the offsets at 0.25, 0.35, 0.45 and 0.6 V common mode and flat beyond them.
+and holds the result until the next decision, like the SR latch. x, y and z are unit Gaussian draws from a seeded generator. Vos is linear between the offsets at 0.25, 0.35, 0.45 and 0.6 V common mode and flat beyond them. The trim moves the trip point by
+
+    Vtrim(trim, vcm) = (trim[6] ? 1 : -trim_negative) * sum_k trim[k] * trim_step_k * scale(vcm)
+
+where scale is 1 at 0.25 V, trim_cm035, trim_cm045 and trim_cm060 at the other three common modes, and interpolated like Vos.
+
+In cycle 15 with calibration on, comp_enable is high while connect is low. The gates are then shorted and cut off from the plates, so the decision sees the trimmed offset alone:
+
+    comp_p = [ -(Vos(vg) + Vtrim(trim, vg) + noise * z) > 0 ]
+
+vg is the top plates' common mode when connect fell, about 0.25 V after a conversion from 0.6 V. No dilution applies here, because the gates are not on the plates. With cal_en low the logic gives no comparator clock in cycle 15 and the trim stays at its middle code, so the model draws the same noise sequence and gives the same codes as before the calibration was added.
 
 The steps are measured with the comparator gates cut off, as they are while sample is high. The gates join the plates only after sampling, so the differential signal and every later step are shrunk alike by (Ca + Cp)/(Ca + Cp + Cg). The model keeps the undiluted plate voltages and moves the dilution to the comparator side instead, where the gate-referred offset and noise count D = (Ca + Cp + Cg)/(Ca + Cp) times. Mixing a diluted step with an undiluted sample would put the full scale 39 LSB away at 0.5 V.
 
@@ -28,10 +38,13 @@ The steps are measured with the comparator gates cut off, as they are while samp
 | dilution | benches/model_steps.sp | after the first hold, connect high and group 6 of side n down alone: its step with the gates cut off over the differential step with them connected, at about 0.25 V common mode |
 | offset_cm025 to offset_cm060 | benches/comparator_offset.sp | bisection of the trip point in 12 decisions at each common mode |
 | noise_rms | benches/noise.sp | comparator_mv and latch_mv at the gates, root sum of squares, .noise estimate |
+| trim_step_0 to 5 | benches/trim_steps.sp | at 0.25 V, the shift of the preamplifier's balance point when magnitude bit k alone is set with the sign high, against the middle code |
+| trim_negative | benches/trim_steps.sp | the shift at code 63, negated, over that at code 127 |
+| trim_cm035, trim_cm045, trim_cm060 | benches/trim_steps.sp | the span from code 63 to code 127 at that common mode over the span at 0.25 V |
 | array_c | benches/noise.sp | Ca of one side from an AC run; Cp (about 0.5 %) is left out, so kT/C is overstated by that much |
 | temperature | the corner | from signoff |
 
-Each model bench first runs the three decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at its own corner and seed, in its own run folder, and writes model_parameters.txt there. Nothing is cached or shared between runs. sarmeas/model.py then compiles the model with Icarus and runs model/model_bench.sv, which converts a list of inputs (one line a conversion) and writes one code a line. Each bench prints the main parameters beside its figures (model_step8_mv, model_step0_mv, model_offset_low_cm_mv, model_offset_high_cm_mv, model_dilution, model_noise_mv, model_array_pf).
+Each model bench first runs the four decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at its own corner and seed, in its own run folder, and writes model_parameters.txt there. Nothing is cached or shared between runs. sarmeas/model.py then compiles the model with Icarus and runs model/model_bench.sv, which converts a list of inputs and writes one code a line. Line k of the inputs is converted until the converter gives its k-th valid code, so the conversions without valid (the first after reset, and the six of the trim search with +cal_en=1) repeat their line. With +trims=FILE the bench also writes "valid trim" for every conversion from reset, at its data load in cycle 14, with the trim code (0 to 127) that its decisions used. Each bench prints the main parameters beside its figures (model_step8_mv, model_step0_mv, model_offset_low_cm_mv, model_offset_high_cm_mv, model_trim_step0_mv, model_trim_range_mv, model_dilution, model_noise_mv, model_array_pf).
 
 ### Mismatch follows instance order
 
