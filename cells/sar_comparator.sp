@@ -28,7 +28,7 @@ xload_n diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1
 * trim6 is the sign and trim5..0 a binary magnitude. Each magnitude bit is a current mirrored
 * from the tail's reference; the bits sum on trim_sum, which the sign steers into diode_p (trip
 * point up) or diode_n (trip point down). The trip point moves by I/gm of the pair, and both
-* follow the bias current, so the step changes little over the corners (about 0.16 to 0.22 mV,
+* follow the bias current, so the step changes little over the corners (about 0.16 to 0.23 mV,
 * against 0.27 mV at most, and 63 steps for over 8.8 mV where it is smallest).
 * The middle code (sign high, magnitude zero) injects nothing.
 * Every bit is made of the same single-finger unit. Bits drawn as one device of 2 to 32 fingers

@@ -989,3 +989,196 @@ deck, that is 3 s a microsecond.
 The 80 model seeds at tt and fast cost the most. Their block runs could share the comparator
 and steps of each seed with model_dnl only at slow, so the calibration stage must either find
 a cheaper way to give each seed its untrimmed offsets or make room in the budget elsewhere.
+
+Background offset calibration
+-----------------------------
+
+The comparator gets a 7-bit current trim (doc/comparator.md, Offset trim), the logic measures
+the offset in cycle 15 of every conversion and moves the trim (doc/logic.md), and the model runs
+the same logic with each seed's untrimmed offsets and each run's trim steps (doc/model.md). The
+figures below come from the clean-clone `.ci/run` of commit 9182f99 unless a row says
+otherwise, on the extracted blocks.
+
+Plan cases
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Case
+     - What was built
+     - Run and what it showed
+   * - 11
+     - The calibration decision is a decision like any other. In this stage the preamplifier's
+       tail runs all the time, and the gates were shorted and cut off from the plates at the
+       falling edge of cycle 13, 0.47 us before the calibration clock, at the common mode
+       where the conversion ended.
+     - calibration_loop, the extracted comparator with the logic in d_cosim and a zero input,
+       12 conversions: the search takes the trim from 64 to 96, 80, 72, 68, 66 and 65, and the
+       loop then alternates between 64 and 65 at every corner. The largest trip point of the
+       two codes is 0.153, 0.128 and 0.140 mV at tt, slow and fast, against 0.3 mV, and the trim is within
+       one step of the best code after 6 conversions.
+   * - 14
+     - The trim steps come from a block run of operating points (trim_steps, about 2 s), so
+       every model run takes its own seed's steps at no real cost. The 40-seed figures come
+       from model_dnl, whose runs at slow the DNL yield shares, with each seed's untrimmed
+       offsets from comparator_offset. The transistors show the loop at each corner and the
+       converter on the three mismatch seeds at slow, the latter on five inputs only, since its
+       row reads the endpoint fit's offset.
+     - The CPU time of `.ci/run` is in the README and below. It exceeds the aim of about 200
+       CPU-minutes (see CPU time of the calibration).
+   * - 15
+     - trim[6:0], a sign and six magnitude bits of single-finger units. The step is at most
+       0.27 mV where it is largest and the range at least 8.8 mV where it is smallest. The
+       offset over 0.25 to 0.6 V after calibration is held to 1 mV in the model, with the
+       trim's own shift with common mode measured by trim_steps at every run.
+     - comparator_trim: largest step 0.191, 0.161 and 0.233 mV, range 11.90, 9.99 and 14.61 mV, smallest step 0.965, 0.930 and 0.966 of
+       the mean (tt, slow, fast). model_dnl over 40 seeds at each corner: largest offset over
+       the common-mode range after calibration 0.27, 0.43 and 0.26 mV, against 6.56, 7.31 and 6.72 mV
+       untrimmed.
+
+Cases found while building
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 26 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NMOS trim switches at the diode voltage kept under 0.1 V of overdrive at 1.5 V and cut
+       the trim current off above eight units.
+     - high
+     - PMOS switches with active-low gates from seven minimum inverters.
+     - doc/failures/comparator-trim-nmos-switches.md
+   * - lvt switches of 0.35 um leaked into the middle code: 0.16 mV at tt and 4.9 mV at fast.
+     - high
+     - pfet_01v8 switches of 0.42/1 um.
+     - doc/failures/comparator-trim-switch-leakage.md
+   * - Bits drawn as one device of many fingers carried 4 to 14 % more or less current a
+       finger than the lone unit, so the major carry stepped 1.5 mean steps at slow.
+     - high
+     - Every bit of the same single-finger unit, m in the schematic and 63 islands in the
+       layout.
+     - doc/failures/comparator-trim-finger-ratio.md; smallest step 0.93 of the mean, extracted
+   * - Icarus behind d_cosim stalls on an output port wider than 32 bits, and one ngspice
+       process hosts only one Icarus simulation.
+     - high
+     - Two output ports on the wrapper, 28 and 11 bits.
+     - doc/failures/converter-cosim-output-width.md
+   * - A floor() step in the trim benches' code sources failed dynamic gmin stepping at fast
+       with a mismatch seed, which voided the model run.
+     - medium
+     - The code sources are read half a code away from each step.
+     - doc/failures/trim-bench-floor-convergence.md
+   * - The first calibration logic added through a signed 8-bit adder and doubled the logic's
+       power at the timer's default activity.
+     - medium
+     - The search sets magnitude bits directly and tracking steps the magnitude alone.
+     - doc/failures/logic-calibration-trim-adder.md
+   * - With the comparator's noise above a trim step, noise walks the trim out of the band of
+       one step around the best code 12 to 15 times in 1000 conversions at any threshold, so a
+       settled trim cannot be defined as one that never leaves the band.
+     - medium
+     - Convergence counts the conversions to the first trim within one step after the
+       search. The residual offset is the mean trip point over the settled conversions, and
+       the largest trip point of the codes visited stands beside it.
+     - model_dnl: convergence 6 to 12 conversions, mean residual under 0.006 mV,
+       largest 0.34 to 0.78 mV, trim within one step in 93 to 99 % of the settled
+       conversions.
+   * - With the trim drawn, model_edge_lsb at fast came out at 0.25 LSB, on its limit (0.20
+       before), and the offset rows' 30 seeds give a sigma of 2.34 to 3.06 mV against 1.82 to
+       1.95 mV before.
+     - medium
+     - Not fixed. Both rows are met, the edge with no margin. The seeds now draw their mismatch
+       over a longer device list, so the offset samples differ. 16 seeds at fast on the
+       schematic gave 2.79 mV with the trim and 2.51 mV with it removed, which does not settle
+       whether the trim adds offset variance.
+     - doc/comparator.md, Open items; doc/model.md, Results
+   * - The trim's 63 units and their switches add 85 devices to the extracted comparator
+       (182 in all). comparator_offset at tt took 31 s against 16.6 s before the trim.
+     - medium
+     - Not fixed: the binary ratio needs identical single-finger units (see above). A MOS
+       current divider (M-2M ladder) could give a binary ratio from identical units with
+       about a fifth of the devices. It was not tried.
+     - CPU time of the calibration, below.
+
+CPU time of the calibration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: CPU time by bench of the clean-clone `.ci/run` of 9182f99 (signoff/sar_adc.toml, from the run folders' file times)
+   :header-rows: 1
+   :widths: 30 10 20 20 20
+
+   * - Bench
+     - Runs
+     - CPU-minutes
+     - Median run (s)
+     - Before the calibration (s)
+   * - model_dnl
+     - 120
+     - 182.5
+     - 91
+     - 43 (40 runs)
+   * - converter_dc (7 uncalibrated, 3 calibrated)
+     - 10
+     - 103.5
+     - 636
+     - 311
+   * - comparator_offset
+     - 90
+     - 45.4
+     - 30
+     - 13
+   * - converter_sine
+     - 1
+     - 30.2
+     - 1812
+     - 561
+   * - calibration_loop (and 3 more runs under its fault)
+     - 3
+     - 6.4
+     - 129
+     -
+   * - model_sine
+     - 3
+     - 4.5
+     - 93
+     -
+   * - comparator_hysteresis
+     - 3
+     - 3.6
+     - 71
+     - 44
+   * - comparator_speed
+     - 1
+     - 3.2
+     - 193
+     -
+   * - comparator_trim
+     - 3
+     - 1.7
+     - 32
+     -
+
+The whole `.ci/run` took 3373 s of wall time and 23818 s of CPU time on 8 cores, against 1104 s
+and 6753 s for 446104f. Run times here are wall times of runs that shared 8 cores with seven
+others, so they include some contention. The machine is as fast as the one of 446104f:
+comparator_offset at tt took 15.3 s for e306414 and 24.9 s for this commit, side by side.
+
+Two causes share the rise. The calibration's own runs (80 model seeds at tt and fast, three
+calibrated converter runs, the loop and its fault) take about 170 CPU-minutes. The trim adds 85
+devices to the extracted comparator, 63 of them single-finger units, and every run that holds
+the comparator became 1.6 to 2 times slower: tying the trim's high-impedance nodes to the rails
+in a scratch copy of the extracted netlist saved only 8 % of comparator_offset's time, so the
+cost is the devices' evaluation, not their numerics. The calibrated converter runs are slower a
+conversion than the uncalibrated ones, since the cycle-15 decision is made on a residual of a
+fraction of a trim step and the latch regenerates from it slowly.
+
+The CI misses the aim of 45 minutes and about 200 CPU-minutes, and on 2 cores it would exceed
+120 minutes, so the figure stands in signoff/pending. The next lever is a trim of fewer devices:
+a MOS current divider could give binary currents from a handful of identical units. It was not
+tried.

@@ -135,16 +135,17 @@ def calibration_plot(runs, target):
         trace.plot(table["conversion"], [signed_trim(code) for code in table["trim"]], "o-",
                    color=COLOURS[corner], markersize=3, linewidth=1.2,
                    label=f"transistors {corner}")
-        before = [figure_value(path / "run.log", "untrimmed_offset_range_mv") for path in samples]
-        after = [figure_value(path / "run.log", "calibrated_offset_range_mv") for path in samples]
+        before = [figure_value(path / "command.log", "untrimmed_offset_range_mv") for path in samples]
+        after = [figure_value(path / "command.log", "calibrated_offset_range_mv") for path in samples]
         spread.scatter(before, after, s=8, color=COLOURS[corner], label=corner)
     trace.axvline(6.5, color="grey", linewidth=0.6, linestyle=":")
     trace.set_xlabel("conversion after rst_n")
     trace.set_ylabel("trim s (steps)")
     trace.legend(fontsize=6)
     spread.axhline(1.0, color="grey", linewidth=0.6, linestyle="--")
-    spread.set_xlabel("largest offset, 0.25-0.6 V, untrimmed (mV)")
-    spread.set_ylabel("same, calibrated (mV)")
+    spread.set_xlabel("untrimmed (mV)")
+    spread.set_ylabel("calibrated (mV)")
+    spread.set_title("largest offset over 0.25 to 0.6 V", fontsize=8)
     spread.legend(fontsize=7, title="model, 40 seeds", title_fontsize=7)
     figure.tight_layout()
     figure.savefig(target, dpi=100)

@@ -7,7 +7,9 @@ a 0.6 V common mode. Each input is sampled on the top plates of a binary cap_mim
 through a bootstrapped switch, and the bottom plates only ever switch down (monotonic switching),
 so each array needs only 512 units. The comparator is a pfet_01v8_lvt preamplifier with
 nfet_01v8_lvt diode loads in front of a StrongARM latch, and the SAR control is synthesisable
-SystemVerilog that runs inside ngspice through d_cosim.
+SystemVerilog that runs inside ngspice through d_cosim. With cal_en high the logic measures the
+comparator's offset in a spare cycle of every conversion and cancels it with a 7-bit current trim
+in the comparator (background offset calibration).
 
 ```
  inp ─[bootstrap P]─┬─ top_p ──────────────┐
@@ -17,8 +19,8 @@ SystemVerilog that runs inside ngspice through d_cosim.
  inn ─[bootstrap N]─┼─ top_n ──────────────┘                                                      │
                  [CDAC N]─[drivers N]                                                             │
                                ▲ down_n          ┌── sample, connect, comp_enable ◄───────────────┤
- vref ─[decoupling]─ drivers   └─────────────────┴── SAR logic (d_cosim) ◄── clk, rst_n ──────────┘
-                                                     data[9:0], valid ►
+ vref ─[decoupling]─ drivers   └─────────────────┴── SAR logic (d_cosim) ◄── clk, rst_n, cal_en ──┘
+                                                     data[9:0], valid, trim[6:0] ►
 ```
 
 ## Results
@@ -37,50 +39,63 @@ In the Source column, extracted means that every project block in the bench (com
 | Offset error of the endpoint fit (LSB) | converter_dc | extracted | 0 | 0 | 0 | reported |
 | Largest code difference, model against transistors (LSB) | converter_dc | model and extracted | 1 | 1 | 1 | 1 |
 | Same, 3 mismatch seeds at slow (LSB) | converter_dc | model and extracted | | 1 | | 1 |
-| Input shift the noiseless model needs for every transistor code (LSB) | converter_dc | model and extracted | 0 | 0 (0.05 on the seeds) | 0.20 | 0.25 |
+| Input shift the noiseless model needs for every transistor code (LSB) | converter_dc | model and extracted | 0 | 0 (0.05 on the seeds) | 0.25 | 0.25 |
 | Nominal DNL from the measured steps, noise off (LSB) | model_sine | model, extracted steps | 0.028 | 0.024 | 0.034 | 0.1 |
-| SNDR of a -0.5 dBFS sine, 4096 points (dB) | model_sine | model | 60.25 | 60.44 | 59.63 | 58 |
-| ENOB / SFDR (bits / dB) | model_sine | model | 9.72 / 82.5 | 9.75 / 82.8 | 9.61 / 84.1 | reported |
+| SNDR of a -0.5 dBFS sine, 4096 points, calibration on (dB) | model_sine | model | 59.83 | 60.16 | 59.03 | 58 |
+| ENOB / SFDR (bits / dB) | model_sine | model | 9.65 / 83.3 | 9.70 / 84.7 | 9.51 / 82.3 | reported |
 | Full scale measured from the steps (V) | model_sine | model | 1.3853 | 1.3876 | 1.3825 | reported |
-| DNL below 1 LSB, 40 seeds at slow (share) | model_dnl | model | | 1.00 | | 0.95 |
-| Worst DNL / INL of the 40 seeds (LSB) | model_dnl | model | | 0.39 / 0.31 | | reported |
-| Lowest top plate during conversion (mV) | converter_dc | extracted | 80.5 | 35.7 | 129.9 | above 0 |
-| vdd current at 200 kS/s, logic core excluded (uA) | converter_dc | extracted | 14.1 | 9.8 | 19.2 | 45 at tt |
-| Logic core power at 3.2 MHz, from the flow (uW) | logic_flow | flow report | | 6.85 | 14.5 | reported |
+| DNL below 1 LSB, 40 seeds at slow, calibration on (share) | model_dnl | model | | 1.00 | | 0.95 |
+| Worst DNL / INL of the 40 seeds (LSB) | model_dnl | model | 0.42 / 0.42 | 0.42 / 0.40 | 0.48 / 0.53 | reported |
+| Lowest top plate during conversion (mV) | converter_dc | extracted | 80.6 | 35.8 | 130.0 | above 0 |
+| vdd current at 200 kS/s, logic core excluded (uA) | converter_dc | extracted | 14.1 | 9.5 | 19.3 | 45 at tt |
+| Logic core power at 3.2 MHz, from the flow (uW) | logic_flow | flow report | | 9.72 | 20.3 | reported |
 | vref current (uA) | converter_dc | extracted | 0.78 | 0.91 | 0.67 | reported |
 | Top-plate parasitics, share of the array (%) | top_plate | extracted | 0.84 | 0.71 | 0.99 | 4 |
-| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds (mV) | comparator_offset | extracted | | 1.82 / 1.88 | | 3 (2 stretch) |
-| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | extracted | 0.24 | 0.22 | 0.17 | 1 |
+| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds, trim at its middle code (mV) | comparator_offset | extracted | 2.58 / 2.68 | 2.34 / 2.43 | 2.99 / 3.06 | 3 at slow (2 stretch) |
+| Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | extracted | 0.31 | 0.23 | 0.23 | 1 |
 | Decision time at 1.2 mV (ns) | comparator_speed | extracted | | 7.20 | | 30 |
-| Trip-point memory of the preceding decision (mV) | comparator_hysteresis | extracted | 0.036 | 0.008 | 0.064 | 0.14 |
+| Trip-point memory of the preceding decision (mV) | comparator_hysteresis | extracted | 0.038 | 0.010 | 0.064 | 0.14 |
 | Tail / pair margin beyond saturation (mV) | comparator_headroom | extracted | | 159 / 300 | | 100 |
 | Pair margin at fast with a 1.5 V supply (mV) | comparator_headroom | extracted | | | 59.6 | 50 |
-| Input-referred noise with the latch (mV rms) | noise | .noise estimate, extracted | 0.228 | 0.207 | 0.287 | 0.48 |
+| Input-referred noise with the latch (mV rms) | noise | .noise estimate, extracted | 0.227 | 0.206 | 0.287 | 0.48 |
+| Largest trip-point step between adjacent trim codes (mV) | comparator_trim | extracted | 0.191 | 0.161 | 0.233 | 0.27 |
+| Trim range, the smaller full-trim shift (mV) | comparator_trim | extracted | 11.90 | 9.99 | 14.61 | at least 8.8 |
+| Smallest trim step over the mean step | comparator_trim | extracted | 0.965 | 0.930 | 0.966 | at least -0.5 |
+| Rise of the noise total with every trim bit on (mV rms) | noise | .noise estimate, extracted | 0.0072 | 0.0091 | 0.0060 | 0.02 |
+| Calibration loop, largest trip point of the settled codes (mV) | calibration_loop | extracted, logic in d_cosim | 0.153 | 0.128 | 0.140 | 0.3 |
+| Calibration loop, conversions from rst_n to a settled trim | calibration_loop | extracted, logic in d_cosim | 6 | 6 | 6 | 16 |
+| Residual offset at the calibration common mode, mean over the settled conversions, largest of 40 seeds (mV) | model_dnl | model | 0.0037 | 0.0048 | 0.0058 | 0.3 |
+| Largest trip point of the codes the settled trim visits, 40 seeds (mV) | model_dnl | model | 0.65 | 0.55 | 0.78 | reported |
+| Largest offset over 0.25 to 0.6 V after calibration, 40 seeds (mV) | model_dnl | model | 0.27 | 0.43 | 0.26 | 1 |
+| Same, untrimmed (mV) | model_dnl | model | 6.56 | 7.31 | 6.72 | reported |
+| Conversions from rst_n to a settled trim, 40 seeds (worst) | model_dnl | model | 10 | 12 | 10 | 16 |
+| Offset error of the endpoint fit with calibration, 3 mismatch seeds at slow (LSB) | converter_dc | extracted | | 0, 0, 0 | | 0.5 |
+| Same with calibration off, same seeds (LSB) | converter_dc | extracted | | 2, 1, 3 | | reported |
 | Largest device voltage in the sampling switch, 1.95 V supply, edges included (V) | bootstrap_stress | extracted | | 1.981 | 1.959 | 1.95, out of reach |
 | Bias start-up, worse of ramp and zero-current start (us) | bias_startup | extracted | 1.47 | 5.32 | 0.90 | 10 |
 | logic_bench failures / logic_reset unknown outputs | logic_bench, logic_reset | Icarus | 0 / 0 | | | 0 |
-| Setup / hold slack of the routed logic, 5 % derate (ns) | logic_flow | flow | | 19.06 / 0.16 (worst of slow and fast) | | 0 |
+| Setup / hold slack of the routed logic, 5 % derate (ns) | logic_flow | flow | | 18.00 / 0.16 (worst of slow and fast) | | 0 |
 | Route / antenna violations of the routed logic | logic_flow | flow | 0 / 0 | | | 0 |
 
 Each drawn block also has its own configuration of kind analog, with one row on that block alone on a bench that holds only drawn blocks, kit cells and kit devices. Each ends SIGNOFF PASS with DRC clean in KLayout and Magic and an LVS match:
 
 | Configuration | Row | tt | slow | fast | Limit | Area (um2) |
 |---|---|---|---|---|---|---|
-| signoff/comparator.toml | decision time (ns) | 3.68 | 7.22 | 3.06 | 30 | 4051 (and 2924 for sar_bias) |
+| signoff/comparator.toml | decision time (ns) | 3.68 | 7.22 | 3.06 | 30 | 5341 with the trim (and 2924 for sar_bias) |
 | signoff/sar_cdac.toml | the array's own top-plate parasitics (%) | 0.69 | 0.57 | 0.83 | 1 | 6393 |
 | signoff/sar_bootstrap.toml | settling error at the end of track (LSB) | 1.7e-5 | 1.7e-5 | 0.0019 | 0.1 | 1249 |
 | signoff/sar_plate_drivers.toml | plate settling to a quarter LSB (ns) | 23.1 | 50.0 | 13.0 | 126 | 206 |
 | signoff/sar_vref_decap.toml | decoupling capacitance (pF) | 29.7 | 33.2 | 26.4 | at least 20 | 8417 |
 
-The converter's drawn area, every leaf block and the logic's routed block (7365 um2), is 38453 um2 (0.038 mm2).
+The converter's drawn area, every leaf block and the logic's routed block (10815 um2 with the calibration, 7365 um2 before it), is 43192 um2 (0.043 mm2), from `make floorplan`.
 
-The supply current row has two parts. The simulated 14.1 uA at tt covers every analog block and the kit buffers around the logic, but the logic core runs in d_cosim and draws nothing in ngspice. Its power comes from the flow's report of the routed block at 3.2 MHz with the timer's default activity: 6.85 uW at ss, 1.44 V, -40 C and 14.5 uW at ff, 1.95 V, -40 C (the flow has no typical view), that is 4.8 and 7.4 uA. Added to the simulated figure, the worse of them gives 21.5 uA at tt against 45 uA.
+The supply current row has two parts. The simulated 14.1 uA at tt covers every analog block and the kit buffers around the logic, but the logic core runs in d_cosim and draws nothing in ngspice. Its power comes from the flow's report of the routed block at 3.2 MHz with the timer's default activity: 9.72 uW at ss, 1.44 V, -40 C and 20.3 uW at ff, 1.95 V, -40 C (the flow has no typical view), that is 6.8 and 10.4 uA. Added to the simulated figure, the worse of them gives 24.5 uA at tt against 45 uA.
 
-The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with a 1.95 V supply on the drawn switch. Three recorded attempts and the analysis in doc/bootstrap.md show the limit out of reach at a 1.95 V supply, so the row carries out_of_reach and stays printed and listed in signoff/pending with its best figure. The crossings of supply, temperature and process are in doc/crossings.md (run before the leaves were drawn). The bench holds rst_n low for 0.5 us, and the first valid strobe comes at 10.63 us, in the second conversion after reset.
+The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with a 1.95 V supply on the drawn switch. Three recorded attempts and the analysis in doc/bootstrap.md show the limit out of reach at a 1.95 V supply, so the row carries out_of_reach and stays printed and listed in signoff/pending with its best figure. The crossings of supply, temperature and process are in doc/crossings.md (run before the leaves were drawn). The bench holds rst_n low for 0.5 us, and the first valid strobe comes at 10.63 us, in the second conversion after reset, or at 35.63 us, in the seventh, with calibration on.
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 446104f) took 1104 s of wall time and 6753 s of CPU time on 8 cores (18 minutes and 113 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (30 of 31 specification items met, the out-of-reach switch stress open; 3 of 3 faults caught) and SIGNOFF PASS for the other five configurations. On the same machine, run just before it with the same script, a clean clone of 203c57a took 1974 s and 11792 s, so CI now takes 57 % of that CPU time and 56 % of that wall time. This machine runs CI 1.88 times as fast as the one that took 3803 s and 22219 s for 203c57a, judged by that commit's own `.ci/run` on both. The new CI is within the 45 minutes and 200 CPU-minutes that CI aims at on this machine, but on the slower one it would take about 212 CPU-minutes. The comparator decks, the model's step measurement and the noise bench now take 36 to 58 % of their old CPU time with the same figures, but the converter decks take 63 to 69 %: three recorded attempts that went further (trtol 7 and 5 in place of 3, and device bypass) each moved a code of an input that sits within a few hundredths of an LSB of its transition, and the 22 kit cells on the data and valid pins, which switch once a conversion, still take about a fifth of the converter deck's device load. The profile, the levers and the old and new figures side by side are in doc/design_review.rst (CPU time of the verification). signoff starts the runs in the order of the rows, the locked rows first, so the three whole-converter mismatch runs lead the project's own rows. On 2 cores this CI needs about 57 minutes on this machine and about 106 minutes on the slower one, and the calibration and power stages are estimated in the design review to add more than that budget allows.
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 9182f99, this README's figures) took 3373 s of wall time and 23818 s of CPU time on 8 cores (56 minutes and 397 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (40 of 41 specification items met, the out-of-reach switch stress open; 4 of 4 faults caught) and SIGNOFF PASS for the other five configurations. That misses the 45 minutes and about 200 CPU-minutes that the calibration stage aimed at, and on a 2-core machine it would take well over the 120 minutes that CI may take, so it stands in signoff/pending. Against 1104 s and 6753 s for 446104f (the last CI before the calibration, on a machine of the same speed: comparator_offset at tt took 15.3 s for e306414 and 24.9 s now, side by side here), two things add the time. The calibration's own runs take about 170 CPU-minutes: 80 model seeds at tt and fast (about 90 s each), three calibrated converter runs at slow (about 11 minutes each), and the transistor loop at three corners and again under its planted fault (about 2 minutes each). And the trim's 63 single-finger units, its switches and inverters add 85 devices to the extracted comparator (182 in all), which makes every run that holds the comparator 1.6 to 2 times slower, the model seeds and converter runs included. A trim of fewer devices (a MOS current divider) is the next lever. The CPU time by bench and the profile are in doc/design_review.rst (Background offset calibration).
 
 ## Set-up
 

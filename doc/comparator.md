@@ -148,7 +148,7 @@ The trim moves the trip point by injecting a current into one of the diode loads
 - NMOS switches were tried first. At 0.6 V on the diode node and with body effect they kept under 0.1 V of overdrive at 1.5 V and cut the current off above a few units.
 - Seven minimum inverters give the switches their active-low gates.
 
-With every magnitude bit on, 0.7 uA lifts one diode node by about 13 mV and lowers the preamplifier gain by about 5 %, so the trim's shift grows by 4 to 9 % from 0.25 to 0.6 V common mode.
+With every magnitude bit on, about 1 uA lifts one diode node by about 20 mV and lowers the preamplifier gain by about 5 %, so the trim's shift grows by 4 to 9 % from 0.25 to 0.6 V common mode.
 
 comparator_trim finds, at each of the 128 codes, the input difference that balances diode_p and diode_n with the latch in reset (two operating points a code), which gives the shape of the trim. It then bisects the clocked trip point at the middle code and at full trim of either sign, which gives the scale, as in comparator_offset. The balance and the clocked span agree within 0.4 %. trim_steps, the block run of the model, takes the same balance at the middle code, at each bit alone, at full trim at the four common modes and at code 63, and prints each bit's step, the ratio of the negative to the positive span and the span's change with common mode.
 
@@ -261,6 +261,8 @@ The supply current at tt, with the bias block, the clock gate and the output buf
 - The offset, speed, hysteresis and sensitivity benches set reltol=1e-5 and vntol=1e-8. At the default tolerances a 0.4 mV input was decided wrongly at slow.
 
 ## Open items
+
+- With the trim drawn, the offset rows' 30 seeds give a sigma of 2.34 / 2.43 mV at slow (0.25 / 0.6 V), 2.58 / 2.68 at tt and 2.99 / 3.06 at fast (clean-clone `.ci/run` of 9182f99), against 1.82 to 1.95 mV before. The extracted device list is longer, so each seed draws other values. A schematic run of 16 seeds at fast gave 2.79 mV with the trim and 2.51 mV with the trim section removed, which does not settle whether the trim adds variance. The row's limit of 3 mV is set at slow.
 
 - latch_mv comes from a static copy of the latch at the start of evaluation. ngspice has no periodic noise analysis to check it against.
 - The preamplifier's static gain is lower than budgeted. During a decision the latch sees about 3.3 times the input, so the latch inputs carry 16 % of the offset variance.

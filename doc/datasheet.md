@@ -14,8 +14,8 @@ Every figure names the run that made it and whether it comes from the real-numbe
  inn ─[bootstrap N]─┼─ top_n ─────────────────┘                                                            │
                  [CDAC N]─[drivers N]                                                                      │
                                ▲ down_n          ┌── sample, connect, comp_enable ◄─────────────────────────┤
- vref ─[decoupling]─ drivers   └─────────────────┴── SAR logic ◄── clk, rst_n ─────────────────────────────┘
-                                                     data[9:0], valid ►
+ vref ─[decoupling]─ drivers   └─────────────────┴── SAR logic ◄── clk, rst_n, cal_en ─────────────────────┘
+                                                     data[9:0], valid, trim[6:0] ►
 ```
 
 Each input is sampled on the top plate of a binary array of 512 cap_mim_m3_1 units (256, 128 ... 1 and a terminating unit) through a bootstrapped nfet_01v8 switch, with every bottom plate on vref. After the switches open, the comparator's gates are joined to the top plates and the logic makes ten decisions. For each of the first nine it takes one plate group of the higher side from vref to vss (monotonic switching), so the bottom plates only ever switch down and the common mode of the top plates falls from 0.6 V to about 0.25 V during a conversion.
@@ -29,8 +29,10 @@ Each input is sampled on the top plate of a binary array of 512 cap_mim_m3_1 uni
 | inp, inn | input | 0.6 V ± vd/2, from a 1 kOhm source each |
 | clk | input | 3.2 MHz, 16 cycles a conversion, into a kit buffer |
 | rst_n | input | asynchronous, active low, released through two flops |
+| cal_en | input | background offset calibration on while high, into a kit buffer and two flops; low holds the trim at its middle code |
 | data[9:0] | output | offset binary, 512 at vd = 0, kit buffers |
 | valid | output | one clock period high in cycle 14 of each conversion |
+| trim[6:0] | output | comparator trim for test, sign in trim[6] and magnitude in trim[5:0], kit buffers |
 
 ## Timing
 
@@ -39,10 +41,11 @@ cycle        15 |  0 |  1 |  2 |  3 |  4 |  5 | .. | 13 | 14 | 15 |
 clk          _|‾‾|_|‾‾|_|‾‾|_|‾‾|_|‾‾|_|‾‾|_|‾‾|_ .. _|‾‾|_|‾‾|_|‾‾|_
 sample       ____|‾‾‾‾‾‾‾‾‾‾‾‾‾‾|__________________________________
 connect      ________________________|‾‾‾‾‾‾‾‾‾‾‾‾ .. ‾‾‾|__________
-comp clock                               |‾‾|   |‾‾| ..  |‾‾|
-decision                                    b9     b8  ..    b0
+comp clock                               |‾‾|   |‾‾| ..  |‾‾|      |‾‾|
+decision                                    b9     b8  ..    b0        cal
 plate down   (all up in track)              g8     g7  ..  (none)
 data, valid                                                  |‾‾‾‾|
+trim         =========================================================X==
 ```
 
 | Event | When |
@@ -52,7 +55,9 @@ data, valid                                                  |‾‾‾‾|
 | Gates joined (connect), comparator enabled | falling edge of cycle 3 |
 | Decision of bit 9 - k, group 8 - k down | falling edge of cycle 4 + k, k = 0 to 9 (no group for bit 0) |
 | data and valid | rising edge of cycle 14, held for the conversion |
-| First valid after reset | second conversion after rst_n rises; 10.63 us after a release at 0.5 us in converter_dc |
+| Calibration decision, with cal_en high | comparator clock in the first half of cycle 15 with connect low, read at its falling edge |
+| Trim update | falling edge of cycle 15 only |
+| First valid after reset | second conversion after rst_n rises; 10.63 us after a release at 0.5 us in converter_dc. With cal_en high the seventh, at 35.63 us |
 
 The sample instant is the rising clock edge that ends cycle 2, and data belongs to the conversion whose valid it comes with.
 
@@ -68,30 +73,60 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | DC code error after endpoint gain and offset removal | | 0.54 | 0.73 | LSB | extracted, converter_dc, 17 inputs from -0.65 to 0.65 V |
 | Same, 3 mismatch seeds at slow | 0.54 | | 0.73 | LSB | extracted, converter_dc |
 | Gain error of the endpoint fit | 0.86 | 1.07 | 1.28 | % | extracted, converter_dc (the top-plate parasitics) |
-| Offset error of the endpoint fit | | 0 | 0 | LSB | extracted, converter_dc; 0.5 to 1.5 LSB over the 3 mismatch seeds |
+| Offset error of the endpoint fit, cal_en low | | 0 | 0 | LSB | extracted, converter_dc; 1 to 3 LSB over the 3 mismatch seeds, 0 on each with cal_en high |
 | Code difference, model against transistors | | 1 | 1 | LSB | converter_dc, every corner and the 3 mismatch seeds |
-| Input shift that the noiseless model needs for every transistor code | 0 | 0 | 0.20 | LSB | converter_dc (model_edge_lsb), 0.05 LSB steps; at most 0.05 on the 3 mismatch seeds |
+| Input shift that the noiseless model needs for every transistor code | 0 | 0 | 0.25 | LSB | converter_dc (model_edge_lsb), 0.05 LSB steps; at most 0.05 on the 3 mismatch seeds; the fast figure sits on its 0.25 LSB limit |
 | Nominal DNL from the measured steps, noise and offset off | 0.024 | 0.028 | 0.034 | LSB | model, model_sine block runs on the extracted arrays (dnl_static_lsb) |
-| SNDR, -0.5 dBFS sine at 3.27 kHz | 59.63 | 60.25 | 60.44 | dB | model, model_sine, 4096 points |
-| ENOB | 9.61 | 9.72 | 9.75 | bits | model, model_sine |
-| SFDR | 82.5 | 82.5 | 84.1 | dB | model, model_sine |
-| DNL below 1 LSB, 40 seeds at slow | | 40 of 40 | | | model, model_dnl, each seed's extracted comparator and capacitor draws |
-| Worst DNL, worst INL over the 40 seeds | | | 0.39, 0.31 | LSB | model, model_dnl |
-| Input-referred noise, comparator and sampling | 0.207 | 0.228 | 0.287 | mV rms | .noise estimate, extracted comparator and arrays, noise |
-| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds | 1.82 / 1.88 | 1.88 / 1.95 | 1.88 / 1.95 | mV | extracted, comparator_offset; lowest at slow, highest at tt; 2.11 / 2.19 mV over 100 other seeds at slow |
-| Comparator offset change over 0.25 to 0.6 V, any seed | 0.17 | 0.24 | 0.24 | mV | extracted, comparator_offset, 30 seeds a corner |
+| SNDR, -0.5 dBFS sine at 3.27 kHz, calibration on | 59.03 | 59.83 | 60.16 | dB | model, model_sine, 4096 points |
+| ENOB | 9.51 | 9.65 | 9.70 | bits | model, model_sine |
+| SFDR | 82.3 | 83.3 | 84.7 | dB | model, model_sine |
+| DNL below 1 LSB, 40 seeds at slow, calibration on | | 40 of 40 | | | model, model_dnl, each seed's extracted comparator and capacitor draws; also 40 of 40 at tt and fast |
+| Worst DNL, worst INL over the 40 seeds at slow | | | 0.42, 0.40 | LSB | model, model_dnl; 0.48, 0.53 at fast |
+| Input-referred noise, comparator and sampling | 0.206 | 0.227 | 0.287 | mV rms | .noise estimate, extracted comparator and arrays, noise, trim at its middle code |
+| Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds, trim at its middle code | 2.34 / 2.43 | 2.58 / 2.68 | 2.99 / 3.06 | mV | extracted, comparator_offset; lowest at slow, highest at fast; the limit of 3 mV is set at slow |
+| Comparator offset change over 0.25 to 0.6 V, any seed | 0.23 | 0.31 | 0.31 | mV | extracted, comparator_offset, 30 seeds a corner |
 | Comparator decision time at 1.2 mV | 3.05 | 3.67 | 7.20 | ns | extracted, comparator_speed |
 | Top-plate parasitics, share of the array | 0.71 | 0.84 | 0.99 | % | extracted leaves with top-level wires from the floorplan, top_plate |
-| Supply current, analog and kit buffers, 200 kS/s | 9.8 | 14.1 | 19.2 | uA | extracted, converter_dc (logic core excluded) |
-| Logic core power at 3.2 MHz | 6.85 | | 14.5 | uW | flow report of the routed logic, ss 1.44 V -40 C and ff 1.95 V -40 C views |
+| Supply current, analog and kit buffers, 200 kS/s | 9.5 | 14.1 | 19.3 | uA | extracted, converter_dc (logic core excluded) |
+| Logic core power at 3.2 MHz | 9.72 | | 20.3 | uW | flow report of the routed logic with the calibration, ss 1.44 V -40 C and ff 1.95 V -40 C views |
 | Reference current | 0.67 | 0.78 | 0.91 | uA | extracted, converter_dc |
 | Bias start-up, worse of ramp and zero-current start | 0.90 | 1.47 | 5.32 | us | extracted, bias_startup |
-| First valid after reset release | | 10.13 | | us | extracted, converter_dc (valid at 10.63 us, reset released at 0.5 us) |
+| First valid after reset release | | 10.13 | | us | extracted, converter_dc (valid at 10.63 us, reset released at 0.5 us); 35.13 us with cal_en high |
 | Largest sampling-switch device voltage, 1.95 V supply | | 1.959 | 1.981 | V | extracted, bootstrap_stress at fast and at slow; out of reach against 1.95 V |
-| Area: comparator, bias, array, switch, drivers, decoupling | | 4051, 2924, 6393, 1249, 206, 8417 | | um2 | layout, each block's own configuration |
-| Drawn area, both sides' leaves and the routed logic (7365 um2) | | 38453 | | um2 | layout/floorplan.py |
+| Area: comparator with its trim, bias, array, switch, drivers, decoupling | | 5341, 2924, 6393, 1249, 206, 8417 | | um2 | layout, each block's own configuration |
+| Drawn area, both sides' leaves and the routed logic (10815 um2) | | 43192 | | um2 | layout/floorplan.py |
 
-The figures come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone, except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
+The figures come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone (commit 9182f99), except the decision time at tt and fast, which was run by hand with `signoff sim` on the same extracted netlist. Min and Max are the smallest and largest of tt, slow and fast unless the row says otherwise.
+
+## Background offset calibration
+
+With cal_en high the logic clocks the comparator once more in cycle 15 of every conversion, while connect is low, so the gates are shorted and cut off from the top plates near the common mode where the conversion ended (0.254 V at tt in the model). The decision says on which side of zero the trip point lies, and the trim in the comparator moves it.
+
+- **Trim.** trim[6] is the sign and trim[5:0] a binary magnitude, s = +trim[5:0] with the sign high and -trim[5:0] with it low. Each step injects one unit of about 16 nA (tt) into one of the preamplifier's diode loads and moves the trip point by s steps. The middle code 7'b1000000 injects nothing.
+- **Search.** After the release of rst_n, or when cal_en rises, the first six conversions' decisions move s by 32, 16, 8, 4, 2 and 1 from zero. valid stays low for those six conversions, so the first code comes with the seventh (35.63 us after a release at 0.5 us in converter_dc).
+- **Tracking.** Each later decision counts up or down, and at plus or minus 2 the trim moves one step and the count clears. The trim changes only at the falling edge of cycle 15.
+- **cal_en low.** The trim returns to the middle code at the next cycle 15. The specification's offset rows are measured there.
+
+| Parameter | Min | Typ | Max | Unit | Source and run |
+|---|---|---|---|---|---|
+| Trim step, largest between adjacent codes | 0.161 | 0.191 | 0.233 | mV | extracted, comparator_trim |
+| Trim range, the smaller full-trim shift | 9.99 | 11.90 | 14.61 | mV | extracted, comparator_trim |
+| Smallest trim step over the mean step | 0.930 | 0.965 | 0.966 | | extracted, comparator_trim (monotonic at every code) |
+| Full-trim shift change over 0.25 to 0.6 V | 0.53 | 0.73 | 0.86 | mV | extracted, comparator_trim |
+| Noise added by the trim, rise of the noise total at full trim | 0.0060 | 0.0072 | 0.0091 | mV rms | .noise estimate, extracted, noise |
+| Loop on transistors, largest trip point of the settled codes | 0.128 | 0.153 | 0.153 | mV | extracted, calibration_loop, zero input; 0.140 at fast |
+| Loop on transistors, conversions to a settled trim | | 6 | | | extracted, calibration_loop, every corner |
+| Residual offset, mean over the settled conversions | | | 0.006 | mV | model, model_dnl, 40 seeds a corner |
+| Largest trip point of the codes the settled trim visits | 0.34 | 0.50 | 0.78 | mV | model, model_dnl, 120 seeds (typ is the mean) |
+| Trim within one step of the best code, share of the settled conversions | 93.1 | 97.0 | 99.2 | % | model, model_dnl, 120 seeds (typ is the mean) |
+| Largest offset over 0.25 to 0.6 V after calibration | | 0.09 | 0.43 | mV | model, model_dnl, 120 seeds (typ is the mean); 7.31 mV untrimmed |
+| Conversions from rst_n to a settled trim | 6 | 6.5 | 12 | | model, model_dnl, 120 seeds (typ is the mean) |
+| Offset error of the endpoint fit, 3 mismatch seeds at slow | 0 | | 0 | LSB | extracted, converter_dc with cal_en high; 1 to 3 LSB with it low |
+| Trim of the 3 seeds, transistors and model | | 19, -7, -27 | | steps | extracted and model, converter_dc with cal_en high, the same on both |
+
+![Calibration](datasheet_calibration.png)
+
+Left, the trim from the release of rst_n: the transistor loop at each corner (calibration_loop, extracted comparator and bias, logic in d_cosim, zero input), and five model seeds a corner from model_dnl. The dotted line is the end of the search. Right, the largest offset over 0.25 to 0.6 V common mode of each of the 40 model seeds a corner before and after calibration, each seed with its own untrimmed offsets from comparator_offset on the extracted comparator. The dashed line is the 1 mV limit.
 
 ## Curves
 
@@ -149,7 +184,7 @@ Monotonic switching was first shown with small custom capacitors and thin-oxide 
 - **Gates kept off the top plates while sampling.** The comparator pair is large for offset (145 um2 a device, about 0.37 pF of gate a side). On the top plates it would take 10 % of the array, shrink the full scale by as much, and return an input-dependent gate charge as INL. Input switches cut the gates off and short them together while sample is high, and join them to the plates after the switches open. The gates then dilute the held signal by 5 to 8 % (D = 1.05 to 1.09), the same for every step, so full scale keeps within 0.5 % of 1.4 V, and the dilution moves to the comparator's offset and noise in the model.
 - **1.8 V devices and a bootstrapped switch.** With inputs from 0.25 to 0.95 V and a 1.5 V supply, a plain nfet_01v8 switch leaves the top of the range with almost no overdrive. Each input is sampled by an nfet_01v8 whose gate a 200 fF MIM lifts to vin plus about 0.9 vdd. Every device is held to |Vgs|, |Vgd| and |Vds| of at most 1.95 V, with the boosted gate-to-body excepted while the channel is inverted. The kit cells driving sample overshoot their rail, so sample reaches the switch through 15 kOhm and 100 fF.
 - **Plate drivers on a 0.7 V rail.** The bottom plates swing between vss and vref, so their drivers run from vref. The kit inverters pull down well, but their pfet_01v8_hvt passes only nanoamps at a 0.7 V rail (3.5 nA at a 0.1 V drop at ss, 0 C), so a pfet_01v8_lvt beside each inverter pulls the plate back to vref. The 256-unit group takes an inv_4. While a large group switches, the top plate dips to within 36 mV of vss at slow (extracted); no junction is forward-biased.
-- **The comparator's common-mode range.** The top plates' common mode falls from 0.6 to about 0.25 V in every conversion, so an offset that moves with common mode becomes a code-dependent error. The preamplifier takes a pfet_01v8_lvt pair with its n-well on vdd, whose body effect keeps it in saturation at 0.25 V at the fast corner, and nfet_01v8_lvt diode loads. The offset moves by at most 0.24 mV over the range (90 seeds over the three corners). The offset is untrimmed, so the converter's offset is the comparator's.
+- **The comparator's common-mode range.** The top plates' common mode falls from 0.6 to about 0.25 V in every conversion, so an offset that moves with common mode becomes a code-dependent error. The preamplifier takes a pfet_01v8_lvt pair with its n-well on vdd, whose body effect keeps it in saturation at 0.25 V at the fast corner, and nfet_01v8_lvt diode loads. The offset moves by at most 0.31 mV over the range (90 seeds over the three corners). With cal_en high the background calibration trims it out (see Background offset calibration), and with cal_en low the converter's offset is the comparator's.
 - **Reference decoupling on chip.** The arrays draw their charge from vref in the first decisions. About 30 pF of stacked MIM on vref (26.4 pF at the capacitor-low corner) keeps the reference within a fraction of an LSB through the 10 Ohm source.
 - **Decisions at the falling edge.** The comparator evaluates while clk is high, and the logic stores each decision and switches its group at the falling edge, which leaves the plates half a period (156 ns) to settle before the next evaluation.
 
@@ -162,4 +197,8 @@ Monotonic switching was first shown with small custom capacitors and thin-oxide 
 - The sampling switch exceeds 1.95 V at the edges of sample (1.9590 V at fast, 1.9809 V at slow with a 1.95 V supply, extracted). The limit is out of reach at a 1.95 V supply and stays printed and listed in signoff/pending.
 - The 2 mV stretch goal for the offset sigma is not held over a larger draw of seeds (doc/comparator.md).
 - The model holds each step at its value measured from the common mode and samples ideally. The transistor runs carry the rest, and model_difference_lsb is the check.
+- The calibration's 40-seed figures come from the model, with each seed's untrimmed offsets from comparator_offset and its trim steps from operating points of its own comparator. The transistors show the loop at each corner without mismatch, and the converter with calibration on the three mismatch seeds at slow.
+- The residual offset row takes the mean trip point over the settled conversions. The trim walks one or two steps around the best code with the comparator's noise, which the model's SNDR includes (0.4 to 0.6 dB below the uncalibrated model of 446104f).
+- The trim bench runs without mismatch. The trim units' current sigma is about 9 % a unit from the kit's matching constant, which could leave a step back at the major carry on some seeds.
+- The offset sigma over the offset rows' 30 seeds, with the trim at its middle code, is 2.34 to 3.06 mV, against 1.82 to 1.95 mV before the trim. The seeds now draw their mismatch over a longer device list, so the samples differ. Whether the trim adds offset variance of its own is not settled: 16 seeds at fast on the schematic gave 2.79 mV with the trim and 2.51 mV with it removed.
 - The logic's block was routed and timed on its own. It is not placed beside the analog blocks, and the flow's LVS step was not run.

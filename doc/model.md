@@ -54,32 +54,35 @@ ngspice draws the kit's mismatch parameters as it expands the netlist, one insta
 
 | Bench | Runs | Inputs | Prints |
 |---|---|---|---|
-| converter_dc | tt, slow, fast, slow at 1.4 V, 3 mismatch seeds at slow | the 17 DC inputs of the transistor run | model_difference_lsb, the largest code difference to the transistors |
-| model_sine | tt, slow, fast | 4096 conversions of a coherent sine, 67 cycles, -0.5 dB of the full scale measured from that corner's steps | sndr_db, enob, sfdr_db, full_scale_v, amplitude_v |
-| model_dnl | 40 mismatch seeds at slow | a ramp of 36000 conversions from 2 % below to 2 % above full scale, about 34 hits a code | dnl_ok, dnl_max_lsb, inl_max_lsb, missing_codes |
+| converter_dc | tt, slow, fast, slow at 1.4 V, 3 mismatch seeds at slow; the 3 seeds again with cal_en high | the 17 DC inputs of the transistor run (5 with cal_en high), with calibration as in the transistor run | model_difference_lsb, the largest code difference to the transistors; model_trim and transistor_trim with calibration on |
+| model_sine | tt, slow, fast | 4096 conversions of a coherent sine, 67 cycles, -0.5 dB of the full scale measured from that corner's steps, calibration on | sndr_db, enob, sfdr_db, full_scale_v, amplitude_v |
+| model_dnl | 40 mismatch seeds at tt, slow and fast | a ramp of 36000 conversions from 2 % below to 2 % above full scale, about 34 hits a code, calibration on | dnl_ok, dnl_max_lsb, inl_max_lsb, missing_codes; residual_offset_mv, residual_peak_mv, calibrated_offset_range_mv, untrimmed_offset_range_mv, calibration_conversions, settled_within_pct |
 
 The full scale is 1024 times the smallest step, taken from every step: the sum of steps 0 to 8 plus step 0, on both sides. The spectrum (sarmeas/spectrum.py) needs no window because the record is coherent. It fails on a missing or truncated record and on a record that leaks. The ramp histogram (sarmeas/histogram.py) leaves the end codes out, removes the straight line through the INL's ends, and fails below 32 hits a code.
 
 ## Results
 
-Figures from the model come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone, with the comparator and bias block extracted and the other blocks schematic.
+Figures from the model come from `signoff run signoff/sar_adc.toml` as `.ci/run` makes it on a clean clone of 9182f99, with every leaf block extracted and the calibration on except in the uncalibrated converter_dc runs.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
 | model_difference_lsb on the 17 DC inputs | 1 | 1 | 1 | 1 |
-| Same, slow at 1.4 V | | 1 | | |
 | Same, 3 mismatch seeds at slow | | 1, 1, 1 | | 1 |
-| sndr_db, 4096 points | 60.30 | 60.46 | 59.71 | 58 |
-| enob | 9.72 | 9.75 | 9.63 | |
-| sfdr_db | 83.3 | 82.6 | 83.5 | |
-| full_scale_v from the steps | 1.3936 | 1.3946 | 1.3924 | |
-| dnl_ok, 40 seeds at slow | | 40 of 40 | | 38 of 40 |
-| Worst dnl_max_lsb / inl_max_lsb of the 40 | | 0.39 / 0.31 | | |
-| model_step8_mv / model_step0_mv | 348.41 / 1.361 | 348.66 / 1.362 | 348.09 / 1.360 | |
-| model_dilution | 1.059 | 1.049 | 1.086 | |
-| model_noise_mv at the gates | 0.209 | 0.192 | 0.258 | |
+| model_edge_lsb, the noiseless model's input shift | 0 | 0 (0.05 on the seeds) | 0.25 | 0.25 |
+| sndr_db, 4096 points | 59.83 | 60.16 | 59.03 | 58 |
+| enob / sfdr_db | 9.65 / 83.3 | 9.70 / 84.7 | 9.51 / 82.3 | |
+| full_scale_v from the steps | 1.3853 | 1.3876 | 1.3825 | |
+| dnl_ok, 40 seeds | 40 of 40 | 40 of 40 | 40 of 40 | 38 of 40 at slow |
+| Worst dnl_max_lsb / inl_max_lsb of the 40 | 0.42 / 0.42 | 0.42 / 0.40 | 0.48 / 0.53 | |
+| residual_offset_mv, largest of 40 | 0.0037 | 0.0048 | 0.0058 | 0.3 |
+| residual_peak_mv, range over 40 | 0.36 to 0.65 | 0.34 to 0.55 | 0.47 to 0.78 | |
+| calibrated_offset_range_mv, largest of 40 (untrimmed) | 0.27 (6.56) | 0.43 (7.31) | 0.26 (6.72) | 1 |
+| calibration_conversions, range over 40 | 6 to 10 | 6 to 12 | 6 to 10 | 16 |
+| settled_within_pct, range over 40 | 93.1 to 99.0 | 93.8 to 98.9 | 94.3 to 99.2 | |
 
-The printed figure sits at the limit, but not by a narrow margin. Without its noise draws the model gives every transistor code of every run once its input is moved by at most 0.20 LSB (fast), 0.05 LSB (mismatch seed 2) and under 0.01 LSB in the other runs, from a scratch script that repeats the model's search in Python over the printed codes and each run's model_parameters.txt. The 1-LSB differences are therefore those inputs that lie on or within that distance of a transition (0 V and ±10 LSB are exact transitions), where the noise draw decides, and a 2-LSB difference would need a model error of about 1 LSB. The three mismatch seeds carry comparator offsets of -1.95, -1.64 and -0.58 mV at 0.25 V, and the transistors' offset error of 1.5, 1.5 and 0.5 LSB shows in the model's codes as well. The SNDR is set by quantisation (0.395 mV rms) and the comparator noise multiplied by the dilution (0.20 to 0.28 mV), and the DNL by the MIM statistics of the low groups and the noise.
+The calibrated SNDR is 0.3 to 0.6 dB below the uncalibrated model's of 446104f, because the trim walks one or two steps around the best code with the comparator's noise. The residual is the mean trip point over the conversions from the 17th on, so it averages that walk, and residual_peak_mv gives the largest trip point of the codes visited. With cal_en high on the three mismatch seeds at slow, the model's trim after the last conversion equals the transistors' (19, -7 and -27 steps), and both give an offset error of 0 LSB.
+
+model_edge_lsb at fast came out at its limit of 0.25 LSB (0.20 before the trim was added), so one fast input now needs a quarter LSB of input shift for the noiseless model to give the transistors' code.
 
 The planted fault tests/faults/cdac_msb_group_one_unit_short.patch gives group 8 255 units in the generator. The measured steps carry it into the model and SNDR falls to 55.88, 55.95 and 55.60 dB at tt, slow and fast (SFDR 61.2 dB), so the sndr row fails.
 
