@@ -1109,7 +1109,7 @@ Cases found while building
 CPU time of the calibration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-.. list-table:: CPU time by bench of the clean-clone `.ci/run` of 9182f99 (signoff/sar_adc.toml, from the run folders' file times)
+.. list-table:: CPU time by bench of the clean-clone `.ci/run` of 21f08ef (signoff/sar_adc.toml, from the run folders' file times)
    :header-rows: 1
    :widths: 30 10 20 20 20
 
@@ -1120,57 +1120,58 @@ CPU time of the calibration
      - Before the calibration (s)
    * - model_dnl
      - 120
-     - 182.5
-     - 91
+     - 165.6
+     - 82
      - 43 (40 runs)
    * - converter_dc (7 uncalibrated, 3 calibrated)
      - 10
-     - 103.5
-     - 636
+     - 85.5
+     - 557
      - 311
    * - comparator_offset
      - 90
-     - 45.4
-     - 30
+     - 36.0
+     - 23
      - 13
    * - converter_sine
      - 1
-     - 30.2
-     - 1812
+     - 23.9
+     - 1436
      - 561
    * - calibration_loop (and 3 more runs under its fault)
      - 3
      - 6.4
-     - 129
-     -
-   * - model_sine
-     - 3
-     - 4.5
-     - 93
+     - 131
      -
    * - comparator_hysteresis
      - 3
-     - 3.6
-     - 71
+     - 3.7
+     - 74
      - 44
+   * - model_sine
+     - 3
+     - 2.9
+     - 59
+     -
    * - comparator_speed
      - 1
-     - 3.2
-     - 193
+     - 2.2
+     - 130
      -
    * - comparator_trim
      - 3
-     - 1.7
-     - 32
+     - 1.4
+     - 28
      -
 
-The whole `.ci/run` took 3373 s of wall time and 23818 s of CPU time on 8 cores, against 1104 s
-and 6753 s for 446104f. Run times here are wall times of runs that shared 8 cores with seven
+The whole `.ci/run` took 2941 s of wall time and 20559 s of CPU time on 8 cores, against 1104 s
+and 6753 s for 446104f (the run of 9182f99, with other runs beside it, took 3373 s and
+23818 s). Run times here are wall times of runs that shared 8 cores with seven
 others, so they include some contention. The machine is as fast as the one of 446104f:
 comparator_offset at tt took 15.3 s for e306414 and 24.9 s for this commit, side by side.
 
 Two causes share the rise. The calibration's own runs (80 model seeds at tt and fast, three
-calibrated converter runs, the loop and its fault) take about 170 CPU-minutes. The trim adds 85
+calibrated converter runs, the loop and its fault) take about 150 CPU-minutes. The trim adds 85
 devices to the extracted comparator, 63 of them single-finger units, and every run that holds
 the comparator became 1.6 to 2 times slower: tying the trim's high-impedance nodes to the rails
 in a scratch copy of the extracted netlist saved only 8 % of comparator_offset's time, so the

@@ -95,7 +95,7 @@ The sampling switch exceeds 1.95 V at the edges of sample, by 31 mV at slow with
 
 The model (doc/model.md) takes its steps, dilution, offset against common mode and noise from block runs at each bench's own corner and seed. Longer model records are `make model-long` (doc/model.md). The logic, its benches and its flow are in doc/logic.md.
 
-Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 9182f99, this README's figures) took 3373 s of wall time and 23818 s of CPU time on 8 cores (56 minutes and 397 CPU-minutes) and ended SIGNOFF OPEN for signoff/sar_adc.toml (40 of 41 specification items met, the out-of-reach switch stress open; 4 of 4 faults caught) and SIGNOFF PASS for the other five configurations. That misses the 45 minutes and about 200 CPU-minutes that the calibration stage aimed at, and on a 2-core machine it would take well over the 120 minutes that CI may take, so it stands in signoff/pending. Against 1104 s and 6753 s for 446104f (the last CI before the calibration, on a machine of the same speed: comparator_offset at tt took 15.3 s for e306414 and 24.9 s now, side by side here), two things add the time. The calibration's own runs take about 170 CPU-minutes: 80 model seeds at tt and fast (about 90 s each), three calibrated converter runs at slow (about 11 minutes each), and the transistor loop at three corners and again under its planted fault (about 2 minutes each). And the trim's 63 single-finger units, its switches and inverters add 85 devices to the extracted comparator (182 in all), which makes every run that holds the comparator 1.6 to 2 times slower, the model seeds and converter runs included. A trim of fewer devices (a MOS current divider) is the next lever. The CPU time by bench and the profile are in doc/design_review.rst (Background offset calibration).
+Everything not met is listed in signoff/pending. The last `.ci/run` on a clean clone (commit 21f08ef, whose figures are those of 9182f99 in this README) took 2941 s of wall time and 20559 s of CPU time on 8 cores (49 minutes and 343 CPU-minutes; 3373 s and 23818 s for 9182f99 with other runs beside it) and ended SIGNOFF OPEN for signoff/sar_adc.toml (40 of 41 specification items met, the out-of-reach switch stress open; 4 of 4 faults caught) and SIGNOFF PASS for the other five configurations. That misses the 45 minutes and about 200 CPU-minutes that the calibration stage aimed at, and on a 2-core machine it would take well over the 120 minutes that CI may take, so it stands in signoff/pending. Against 1104 s and 6753 s for 446104f (the last CI before the calibration, on a machine of the same speed: comparator_offset at tt took 15.3 s for e306414 and 24.9 s now, side by side here), two things add the time. The calibration's own runs take about 150 CPU-minutes: 80 model seeds at tt and fast (about 82 s each), three calibrated converter runs at slow (about 10 minutes each), and the transistor loop at three corners and again under its planted fault (about 2 minutes each). And the trim's 63 single-finger units, its switches and inverters add 85 devices to the extracted comparator (182 in all), which makes every run that holds the comparator 1.6 to 2 times slower, the model seeds and converter runs included. A trim of fewer devices (a MOS current divider) is the next lever. The CPU time by bench and the profile are in doc/design_review.rst (Background offset calibration).
 
 ## Set-up
 
