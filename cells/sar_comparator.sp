@@ -33,7 +33,8 @@ xload_n diode_n diode_n vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=5 ad=1.74 as=1
 * The middle code (sign high, magnitude zero) injects nothing.
 * Every bit is made of the same single-finger unit. Bits drawn as one device of 2 to 32 fingers
 * carried 4 to 14 % more or less current a finger than the lone unit, depending on the corner,
-* which put the step at the major carry at 0.26 mV at slow and 0.11 mV at fast.
+* which put the step at the major carry at 0.26 mV at slow and 0.11 mV at fast. The m copies
+* share one mismatch draw here; the layout's 63 islands are extracted as 63 devices, each its own.
 xtrim_b0 trim_src0 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 ad=0.1653 as=0.1653 pd=1.72 ps=1.72 ; 6 um long for matching; a 1 um wide unit carried 1/36 of the reference (not the 1/60 of its W/L), so 0.57 um gives 0.24 mV at fast, where the step is largest
 xtrim_b1 trim_src1 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=2 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
 xtrim_b2 trim_src2 ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.57 l=6 m=4 ad=0.1653 as=0.1653 pd=1.72 ps=1.72
