@@ -1313,6 +1313,10 @@ Cases found while building
        smaller devices would cost headroom. The supply row is met with little room.
      - power_supply: comparator 7.63 uA with its 1 uA reference (extracted), 6.81 uA on the
        schematic.
+   * - The reference current was given without its inputs.
+     - low
+     - The datasheet and README name converter_dc's 17 DC inputs and the dependence on codes.
+     - converter_dc 0.78 uA at tt; power_supply 0.90 uA at one 0.1 V input.
 
 Supply current, three records
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -54,7 +54,7 @@ In the Source column, extracted means that every project block in the bench (com
 | Power-down current, vdd and vref, clk running (uA) | power_down | extracted and flow | 0.0051 | 0.0072 | 0.131 | 0.1 at tt |
 | Wake-up, pd falling to the first valid code (us) | power_down | extracted | 9.97 | 9.97 | 9.97 | 20 |
 | First code after wake-up against the code before pd (LSB) | power_down | extracted | 0 | 0 | 0 | 1 |
-| vref current (uA) | converter_dc | extracted | 0.78 | 0.91 | 0.67 | reported |
+| vref current, the mean over converter_dc's 17 DC inputs; it depends on the codes converted (0.90 at tt in power_supply) (uA) | converter_dc | extracted | 0.78 | 0.91 | 0.67 | reported |
 | Top-plate parasitics, share of the array (%) | top_plate | extracted | 0.84 | 0.71 | 0.99 | 4 |
 | Comparator offset sigma at 0.25 / 0.6 V common mode, 30 seeds, trim at its middle code (mV) | comparator_offset | extracted | 2.16 / 2.25 | 1.90 / 1.97 | 2.40 / 2.43 | 3 at slow (2 stretch) |
 | Largest offset change over 0.25 to 0.6 V, 30 seeds a corner (mV) | comparator_offset | extracted | 0.24 | 0.21 | 0.21 | 1 |

@@ -92,7 +92,7 @@ Conditions: tt is 1.8 V, 27 C; slow is ss, 1.5 V, 0 C with high resistors and ca
 | Top-plate parasitics, share of the array | 0.71 | 0.84 | 0.99 | % | extracted leaves with top-level wires from the floorplan, top_plate |
 | Supply current, analog and kit buffers, 200 kS/s, calibration off | 5.33 | 7.87 | 10.86 | uA | extracted, converter_dc (logic core excluded); see Power and power-down |
 | Logic core power at 3.2 MHz | 2.39 | 4.34 | 5.16 | uW | flow, the routed logic at logic_bench's activity, ss 1.44 V -40 C, tt 1.8 V 25 C and ff 1.95 V -40 C views |
-| Reference current | 0.67 | 0.78 | 0.91 | uA | extracted, converter_dc |
+| Reference current | 0.67 | 0.78 | 0.91 | uA | extracted, converter_dc, the mean over its 17 DC inputs from -0.65 to 0.65 V; it depends on the codes converted (0.90 at tt in power_supply, one 0.1 V input, calibration on) |
 | Bias start-up, worse of ramp and zero-current start | 0.90 | 1.48 | 5.47 | us | extracted, bias_startup; 0.075, 0.11 and 0.33 us after pd falls |
 | First valid after reset release | | 10.13 | | us | extracted, converter_dc (valid at 10.63 us, reset released at 0.5 us); 35.13 us with cal_en high |
 | Largest sampling-switch device voltage, 1.95 V supply | | 1.959 | 1.981 | V | extracted, bootstrap_stress at fast and at slow; out of reach against 1.95 V |
